@@ -1,0 +1,22 @@
+* the chip around hohband, shared by every bench
+* each bench adds the supply source on sup, the reference source into ibias, the trim sources on
+* trimsrc2..0, the rf source on rfin and the 50 ohm at rfout
+.include cells/hohband_coil.sp
+.include cells/hohband_core.sp
+.include cells/hohband.sp
+
+xdut rfin rfout vdd 0 ibias trim2 trim1 trim0 hohband
+
+* package
+lpkg sup pkg 1n
+rpkg pkg vdd 0.5
+
+* reference and trim pins
+rref ibias 0 1meg
+rtrim2 trimsrc2 trim2 1k
+rtrim1 trimsrc1 trim1 1k
+rtrim0 trimsrc0 trim0 1k
+
+* pad and protection on rfin, mixer input on rfout
+cpad rfin 0 100f
+cmixer rfout 0 150f

@@ -1,0 +1,57 @@
+hohband s-parameters, 0.1 to 20 GHz
+.include benches/fixture.sp
+
+vsup sup 0 {vdd}
+iref 0 ibias {iref}
+vtrim2 trimsrc2 0 {vdd*floor(trim/4)}
+vtrim1 trimsrc1 0 {vdd*(floor(trim/2)-2*floor(trim/4))}
+vtrim0 trimsrc0 0 {vdd*(trim-2*floor(trim/2))}
+
+* ports, source dc-coupled, the core blocks dc itself
+vport1 rfin 0 dc 0 ac 1 portnum 1 z0=50
+vport2 rfout 0 dc 0 ac 0 portnum 2 z0=50
+
+.control
+op
+let ic1_ma = 1e3*(@q.xdut.xcore.xin.xq1a.qnpn13g2[ic] + @q.xdut.xcore.xin.xq1b.qnpn13g2[ic])
+let ic2_ma = 1e3*@q.xdut.xcore.xgain.xq2.qnpn13g2[ic]
+let ic3_ma = 1e3*(@q.xdut.xcore.xout.xq3a.qnpn13g2[ic] + @q.xdut.xcore.xout.xq3b.qnpn13g2[ic] + @q.xdut.xcore.xout.xq3c.qnpn13g2[ic] + @q.xdut.xcore.xout.xq3d.qnpn13g2[ic])
+print ic1_ma ic2_ma ic3_ma
+
+* band, 50 MHz steps, index 30 is 4.6 GHz
+sp lin 61 3.1g 6.1g
+let s21 = db(s_2_1)
+let s11 = db(s_1_1)
+let s22 = db(s_2_2)
+let s21_min_db = vecmin(s21)
+let s21_ripple_db = vecmax(s21) - vecmin(s21)
+let s11_max_db = vecmax(s11)
+let s22_max_db = vecmax(s22)
+let s21_4g6_db = s21[30]
+print s21_min_db s21_ripple_db s11_max_db s22_max_db s21_4g6_db
+let s21_packaged = s21
+
+* stability, 0.1 to 20 GHz
+sp dec 50 0.1g 20g
+let delta = s_1_1*s_2_2 - s_1_2*s_2_1
+let k = (1 - mag(s_1_1)^2 - mag(s_2_2)^2 + mag(delta)^2)/(2*mag(s_1_2*s_2_1))
+let b1 = 1 + mag(s_1_1)^2 - mag(s_2_2)^2 - mag(delta)^2
+let k_min = vecmin(k)
+let b1_min = vecmin(b1)
+print k_min b1_min
+
+* stage gains against the incident wave of 0.5 V
+ac lin 61 3.1g 6.1g
+let gain_n1_4g6_db = db(v(xdut.n1)[30]/0.5)
+let gain_n2_4g6_db = db(v(xdut.n2)[30]/0.5)
+let gain_c3_4g6_db = db(v(xdut.c3)[30]/0.5)
+print gain_n1_4g6_db gain_n2_4g6_db gain_c3_4g6_db
+
+* the same band with an ideal supply, to show the package closes no loop
+alter rpkg = 1u
+alter lpkg = 1f
+sp lin 61 3.1g 6.1g
+let ideal_vdd_s21_delta_db = vecmax(abs(db(s_2_1) - sp1.s21_packaged))
+print ideal_vdd_s21_delta_db
+.endc
+.end

@@ -1,0 +1,30 @@
+hohband supply ripple, 1 to 100 MHz
+.include benches/fixture.sp
+
+* ripple from the supply source, behind the package
+vsup sup 0 dc {vdd} ac 1
+iref 0 ibias {iref}
+vtrim2 trimsrc2 0 {vdd*floor(trim/4)}
+vtrim1 trimsrc1 0 {vdd*(floor(trim/2)-2*floor(trim/4))}
+vtrim0 trimsrc0 0 {vdd*(trim-2*floor(trim/2))}
+
+* rf ports terminated
+rsrc rfin 0 50
+rload rfout 0 50
+
+.control
+op
+let ic1_ma = 1e3*(@q.xdut.xcore.xin.xq1a.qnpn13g2[ic] + @q.xdut.xcore.xin.xq1b.qnpn13g2[ic])
+let ic2_ma = 1e3*@q.xdut.xcore.xgain.xq2.qnpn13g2[ic]
+let ic3_ma = 1e3*(@q.xdut.xcore.xout.xq3a.qnpn13g2[ic] + @q.xdut.xcore.xout.xq3b.qnpn13g2[ic] + @q.xdut.xcore.xout.xq3c.qnpn13g2[ic] + @q.xdut.xcore.xout.xq3d.qnpn13g2[ic])
+print ic1_ma ic2_ma ic3_ma
+
+ac dec 20 1meg 100meg
+let psr_max_db = vecmax(db(v(rfout)))
+let ripple_n1_db = vecmax(db(v(xdut.n1)))
+let ripple_n2_db = vecmax(db(v(xdut.n2)))
+let ripple_q3_base_db = vecmax(db(v(xdut.xcore.xout.base)))
+let ripple_c3_db = vecmax(db(v(xdut.c3)))
+print psr_max_db ripple_n1_db ripple_n2_db ripple_q3_base_db ripple_c3_db
+.endc
+.end

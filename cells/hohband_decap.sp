@@ -1,0 +1,28 @@
+* hohband_decap: supply decoupling and the front-rail filter
+.subckt hohband_decap vdd vddf vss
+
+* front rail, 30 ohm and 10 pF
+* damps the loop through VDD near 1 GHz, and costs about 50 mV at the 1.6 mA of q1 and q2
+xrf0 vdd vddf vss rsil w=4u l=15.9u
+xcf0a vddf vss cap_cmim w=36.5u l=36.5u
+xcf0b vddf vss cap_cmim w=36.5u l=36.5u
+xcf0c vddf vss cap_cmim w=36.5u l=36.5u
+xcf0d vddf vss cap_cmim w=36.5u l=36.5u
+xcf0e vddf vss cap_cmim w=36.5u l=36.5u
+
+* direct decoupling, 8 pF
+xcda vdd vss cap_cmim w=36.5u l=36.5u
+xcdb vdd vss cap_cmim w=36.5u l=36.5u
+xcdc vdd vss cap_cmim w=36.5u l=36.5u
+xcdd vdd vss cap_cmim w=36.5u l=36.5u
+
+* damped decoupling, 12 pF behind 7 ohm
+* the package's 1 nH against 20 pF has a characteristic impedance near 7 ohm
+xrdamp vdd damp vss rsil w=4u l=2.8u
+xcdampa damp vss cap_cmim w=36.5u l=36.5u
+xcdampb damp vss cap_cmim w=36.5u l=36.5u
+xcdampc damp vss cap_cmim w=36.5u l=36.5u
+xcdampd damp vss cap_cmim w=36.5u l=36.5u
+xcdampe damp vss cap_cmim w=36.5u l=36.5u
+xcdampf damp vss cap_cmim w=36.5u l=36.5u
+.ends hohband_decap
