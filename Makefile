@@ -1,8 +1,10 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/hohband.toml
 BENCHES := sparam noise supply pulse iip3 antenna
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 
-.PHONY: all typical test signoff pending
+.PHONY: all typical test unit signoff pending
 
 all: typical
 
@@ -13,7 +15,16 @@ typical:
 	    cat build/signoff/hohband.sim.$$bench/spec/table.md; echo; \
 	done
 
-test: signoff pending
+test: unit signoff pending
+
+$(PYTHON): tests/requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q -r tests/requirements.txt
+	touch $(PYTHON)
+
+# known-answer tests of the benches' own measurements
+unit: $(PYTHON)
+	$(PYTHON) -m pytest -q tests
 
 # the sign-off exits 1 on SIGNOFF FAIL and 2 on SIGNOFF ERROR
 signoff:

@@ -1,0 +1,10 @@
+* a memoryless cubic from a 50 ohm input: v(rfout) = 10 v(rfin) + 1333 v(rfin)^3
+.include probes.sp
+.subckt hohband rfin rfout vdd vss ibias trim2 trim1 trim0
+xcore vss vss vdd vss probe_core
+xle vss vss vss hohband_coil l=1n
+rbias ibias vss 10k
+rin rfin vss 50
+* the cube is written as a product because ngspice takes x^3 of a negative x as |x|^3
+bcubic rfout vss v = 10*v(rfin) + 1333*v(rfin)*v(rfin)*v(rfin)
+.ends hohband

@@ -1,0 +1,13 @@
+* 6 dB pi attenuator for 50 ohm between rfin and rfout
+.include probes.sp
+.subckt hohband rfin rfout vdd vss ibias trim2 trim1 trim0
+xcore vss vss vdd vss probe_core
+xle vss vss vss hohband_coil l=1n
+rbias ibias vss 10k
+rshunt1 rfin vss 150.48
+rseries rfin rfout 37.352
+rshunt2 rfout vss 150.48
+vn1 rfout n1 0
+vn2 rfout n2 0
+vc3 rfout c3 0
+.ends hohband

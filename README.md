@@ -1,0 +1,66 @@
+# hohband
+
+Hohband is a 3.1 to 6.1 GHz ultra-wideband low-noise amplifier IP on IHP SG13G2 for the receive path of an impulse-radio UWB transceiver. A common-base npn13G2 input stage, whose 1/gm is the 50 ohm termination, is followed by a degenerated common-emitter gain stage with a shunt-peaked load and a shunt-feedback output stage fed by a coil. An sg13_lv MOS current mirror biases each stage from the chip's 50 uA reference, with a static 3-bit trim.
+
+```
+        VDDF (VDD through Rf0, with Cf0 to VSS)           VDD
+             |                   |                         |
+             L1                  LP                        LC
+             R1                  R2                        |
+RFIN - Cin -+- Q1 (CB) -- n1 -- Cc1 -- Q2 (CE) -- n2 -- Cc2 -- Q3 (CE) -- c3 -- Cout -- RFOUT
+            |   base to VSS by Cb1      emitter: Re2 || Ce2     emitters: 4 x Re3
+            LE                                                  Rfb + Cfb from c3 to the base of Q3
+            |
+           VSS
+
+IBIAS, TRIM2..0 -> hohband_bias -> i1, i2, i3 -> Qr1, Qr2, Qr3 -> Rb1, Rb2, Rb3 -> bases of Q1, Q2, Q3
+VDD -> hohband_decap -> VSS, and VDD -> Rf0 -> VDDF
+```
+
+## Results
+
+Every figure below comes from `signoff run signoff/hohband.toml` (the run that `make test` makes) on the transistor-level schematic with estimated wire loads. No layout is drawn yet, so no figure is extracted. The tt column is the typical corner (1.2 V, 27 C). The worst column is the worst of the five corners (tt, slow_hot, slow_cold, fast_cold, fast_hot), or of the 30 mismatch samples for the mismatch rows.
+
+| row | limit | tt | worst (corner) | status |
+|---|---|---|---|---|
+| s21_min | 12 dB or more | 19.54 dB | 16.37 dB (slow_hot) | met, schematic |
+| s21_flatness | 3 dB or less | 1.12 dB | 2.04 dB (slow_hot) | met, schematic |
+| s11 | -8 dB or less | -17.70 dB | -15.26 dB (fast_cold) | met, schematic |
+| noise_figure | 5.5 dB or less | 4.05 dB | 5.34 dB (slow_hot) | met, schematic |
+| stability_k | above 1 | 76.8 | 42.7 (fast_cold) | met, schematic |
+| stability_b1 | above 0 | 0.0123 | 0.0086 (fast_cold) | met, schematic |
+| supply_ripple | -15 dB or less | -20.43 dB | -19.03 dB (slow_cold) | met, schematic |
+| stability_quiet | -30 dB or less | -48.44 dB | -39.57 dB (slow_cold) | met, schematic |
+| power | 14 mW or less, tt | 7.68 mW | | met, schematic |
+| noise_figure_4g (stretch) | 4.5 dB or less, tt | 3.93 dB | | met, schematic |
+| iip3 (stretch) | -10 dBm or more, tt | -21.59 dBm | | missed, schematic, pending |
+| function_typical | 12 dB or more, tt | 19.91 dB | | met, schematic |
+| function | 12 dB or more | 19.91 dB | 17.05 dB (slow_hot) | met, schematic |
+| s11_mismatch | -8 dB or less | | -15.86 dB (tt sample 22) | met, schematic |
+| s21_min_mismatch | 12 dB or more | | 18.19 dB (tt sample 13) | met, schematic |
+| model_agreement | 1 dB or less | | | pending, no model yet |
+
+The configuration adds rows of its own: S11 and the bias of Q1 with an antenna that shorts RFIN to VSS at DC, and the collector current of each stage within 10% of its budget (0.6, 1.0 and 5.0 mA). All of them are met at every corner in the same run.
+
+Nothing is signed off until the layout, the extraction and the model exist. The open items are listed in `signoff/pending`, which `make test` prints.
+
+## Use
+
+The tools come with the machine image: ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT` and `signoff`. `.ci/run` installs the Debian packages that the project uses (make, python3, python3-venv, rsync, git) and then calls `make test`, which makes a Python venv with numpy and pytest for the tests of the benches' own measurements.
+
+```
+make          # the whole amplifier at the typical corner, one table per bench
+make test     # known-answer tests of the benches, signoff run on every row and corner, the open items
+```
+
+`signoff` is the project's sign-off tool and is needed to run either command. It simulates every bench at every corner and over mismatch, and holds each figure to its limit. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, and `SIGNOFF FAIL` or `SIGNOFF ERROR` fails the build.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| cells | one hand-written SPICE subcircuit per block: the leaves hohband_input, hohband_gain, hohband_output, hohband_bias and hohband_decap, the coil model hohband_coil, the core hohband_core and the top level hohband |
+| benches | plain ngspice testbenches (sparam, noise, supply, pulse, iip3, antenna) around a shared fixture of package, reference, trim pins, pad and mixer load |
+| signoff | the sign-off configuration, the locked limits (copied unchanged) and the pending list |
+| tests | known-answer tests of the figures that the benches compute, run on the benches as they are with simple circuits from tests/cases in place of the amplifier |
+| doc | design notes and the design review table |
