@@ -2,6 +2,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/hohband.toml
 BENCHES := sparam noise supply pulse iip3 antenna
 VENV := build/venv
+SYSTEM_PYTHON := $(firstword $(wildcard /usr/bin/python3) python3)
 PYTHON := $(VENV)/bin/python
 
 .PHONY: all typical test unit signoff pending
@@ -18,7 +19,7 @@ typical:
 test: unit signoff pending
 
 $(PYTHON): tests/requirements.txt
-	python3 -m venv $(VENV)
+	$(SYSTEM_PYTHON) -m venv $(VENV)
 	$(PYTHON) -m pip install -q -r tests/requirements.txt
 	touch $(PYTHON)
 
