@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each note records a design failure met on the way, with its cause and the fix. Figures are from single-corner runs of the benches on the schematic unless a note names another run.
+Each note records a design failure met on the way, with its cause and the fix. The figures are from the runs in which each failure was met, on the schematic. The first two notes come from a scratch testbench of the whole chain with ideal bias currents in place of hohband_bias and a first output stage, the notes on the output stage and the mirror from each block's own testbench, and the others from the project's benches run one corner at a time with ``signoff sim``. The figures of the finished circuit are in the README, from ``signoff run``.
 
 Circuit
 -------
@@ -10,10 +10,10 @@ Noise of the gain stage's bias feed
    The first cut gave a noise figure of 5.2 to 5.4 dB at tt. The node of the reference Qr2 was not bypassed, so the noise of Rbr2 and of Qr2 reached the base of Q2 through Rb2 and took 0.24 of the noise factor. A 2.4 pF cap_cmim now bypasses that node. R1 was also raised from 400 to 500 ohm, which lowers its share from 4 Rs / R1 = 0.5 to 0.4 and leaves Vcb of Q1 near -0.2 V at slow_cold.
 
 Noise figure above the limit at the hot corners
-   With a 122 fF Cc1 and a 216 fF Ce2 the noise figure was 5.75 to 6.3 dB at slow_hot and fast_hot. Cc1 formed a capacitive divider with the input of Q2, and Re2 was barely bypassed in the band, so stages 2 and 3 took 1.2 to 1.8 of the noise factor at slow_hot. Cc1 is now 0.6 pF and Ce2 1.84 pF. The noise figure came to 5.34 dB at slow_hot and 5.08 dB at fast_hot, and the ripple of S21 at tt fell from 1.85 to 0.8 dB. The gain rose to about 20 dB at tt, above the 17 dB of the plan. The high-pass of Cc1 with Rb2 now sits near 53 MHz instead of 0.5 GHz. The supply bench still shows -19 dB at slow_cold against the -15 dB limit.
+   With a 122 fF Cc1 and a 216 fF Ce2 the noise figure was 5.75 to 6.3 dB at slow_hot and fast_hot. Cc1 formed a capacitive divider with the input of Q2, and Re2 was barely bypassed in the band, so stages 2 and 3 took 1.2 to 1.8 of the noise factor at slow_hot. Cc1 is now 0.6 pF and Ce2 1.84 pF. In the scratch chain the noise figure came to 5.25 dB at slow_hot and 5.30 dB at fast_hot, and the ripple of S21 at tt fell from 1.85 to 0.8 dB. The finished circuit gives 5.34 and 5.08 dB in ``signoff run``. The gain rose to about 20 dB at tt, above the 17 dB of the plan. The high-pass of Cc1 with Rb2 now sits near 53 MHz instead of 0.5 GHz. The supply bench in ``signoff run`` still shows -19 dB at slow_cold against the -15 dB limit.
 
 Bias of Q1 moved by an antenna with a DC path
-   With the source connected straight to RFIN and a 1 uH shunt for an antenna or filter that is a DC short, Ic of Q1 rose from 0.59 to 1.04 mA at tt (1.03 mA at slow_cold) and S11 degraded from -18.4 to -11.2 dB at tt (-9.7 dB at slow_cold). The short bypassed LE and the emitter fell to 0 V. A 5 pF cap_cmim (Cin) now blocks DC between RFIN and the emitters, and LE sits on the emitter side. LE was retuned from 10 to 6 nH for the lowest noise figure with S11 under -15 dB, and the emitter resistor of Qr1 follows the DC resistance of LE (8 x 17.3 ohm). The benches now drive RFIN without a coupling capacitor, and the antenna bench holds the case at every corner.
+   In a variant of the sparam bench with the source connected straight to RFIN and a 1 uH shunt for an antenna or filter that is a DC short, Ic of Q1 rose from 0.59 to 1.04 mA at tt (1.03 mA at slow_cold) and S11 degraded from -18.4 to -11.2 dB at tt (-9.7 dB at slow_cold). The short bypassed LE and the emitter fell to 0 V. A 5 pF cap_cmim (Cin) now blocks DC between RFIN and the emitters, and LE sits on the emitter side. LE was retuned from 10 to 6 nH for the lowest noise figure with S11 under -15 dB, and the emitter resistor of Qr1 follows the DC resistance of LE (8 x 17.3 ohm). The benches now drive RFIN without a coupling capacitor, and the antenna bench holds the case at every corner.
 
 Transimpedance of the output stage twice too high
    With the emitters of Q3 on VSS, 5 mA gave about 210 ohm of transimpedance at a 30 ohm input resistance, because gm times 50 ohm is about 9.5. Each of the four Q3 instances now has a 20 ohm rsil in its emitter (4.9 ohm in all), and Qr3 has 78 ohm, so the 1:16 mirror still matches. The stage gives about 80 ohm at tt.
@@ -31,7 +31,7 @@ Headroom of the PMOS outputs
    With a plain PMOS diode its drain sat near 0.5 V while the outputs had 0.19 V of headroom at slow_cold, which gave -3.5 to -4.6%. A 3.2 kohm rppd in the diode moves its drain to about 0.3 V, the middle of the outputs' range. A series PMOS in the diode could not do the same in weak inversion without a width hundreds of times larger.
 
 Power-up settling
-   The pulse bench shows the supply current settling to 1% in 234 to 261 ns after the 100 ns supply ramp. The PMOS mirror's gate node carries about 35 pF and is charged from 50 uA. When the reference current was applied before VDD rose, IBIAS went to 5 V through the bench's 1 Mohm and i3 overshot for about 200 ns. The benches ramp the reference with VDD.
+   In ``signoff run`` the pulse bench shows the supply current settling to 1% in 234 to 261 ns after the 100 ns supply ramp. The PMOS mirror's gate node carries about 35 pF and is charged from 50 uA. In the mirror's own testbench, when the reference current was applied before VDD rose, IBIAS went to 5 V through the bench's 1 Mohm and i3 overshot for about 200 ns. The benches ramp the reference with VDD.
 
 Simulation
 ----------
