@@ -62,6 +62,19 @@ def run_bench(tmp_path, bench, case, temp=27):
     return figures, log
 
 
+@pytest.fixture(scope="module")
+def bench(tmp_path_factory):
+    runs = {}
+
+    def run(name, case, temp=27):
+        key = (name, case, temp)
+        if key not in runs:
+            runs[key] = run_bench(tmp_path_factory.mktemp(f"{name}_{case}"), name, case, temp)
+        return runs[key]
+
+    return run
+
+
 def errors(log):
     return [line for line in log.splitlines() if "error" in line.lower()]
 
@@ -122,8 +135,8 @@ SUPPLY = 1e6 * 10 ** (np.arange(0, 41) / 20)
 # sparam
 
 @pytest.mark.parametrize("case, core", [("dut_pad", pad_core), ("dut_highpass", highpass_core)])
-def test_sparam_band_figures(tmp_path, case, core):
-    figures, log = run_bench(tmp_path, "sparam", case)
+def test_sparam_band_figures(bench, case, core):
+    figures, log = bench("sparam", case)
     assert not errors(log), errors(log)
     s11, s12, s21, s22 = s_parameters(fixture_abcd(BAND, core(BAND)))
     assert figures["s21_min_db"] == pytest.approx(db(s21).min(), abs=0.02)
@@ -136,8 +149,8 @@ def test_sparam_band_figures(tmp_path, case, core):
 
 
 @pytest.mark.parametrize("case, core", [("dut_pad", pad_core), ("dut_highpass", highpass_core)])
-def test_sparam_stability_figures(tmp_path, case, core):
-    figures, log = run_bench(tmp_path, "sparam", case)
+def test_sparam_stability_figures(bench, case, core):
+    figures, log = bench("sparam", case)
     assert not errors(log), errors(log)
     s11, s12, s21, s22 = s_parameters(fixture_abcd(STABILITY, core(STABILITY)))
     delta = s11 * s22 - s12 * s21
@@ -147,8 +160,8 @@ def test_sparam_stability_figures(tmp_path, case, core):
     assert figures["b1_min"] == pytest.approx(b1.min(), rel=0.01, abs=1e-4)
 
 
-def test_sparam_collector_currents(tmp_path):
-    figures, log = run_bench(tmp_path, "sparam", "dut_pad")
+def test_sparam_collector_currents(bench):
+    figures, log = bench("sparam", "dut_pad")
     assert not errors(log), errors(log)
     # the stand-ins draw 0.25, 0.8333 and 4.1667 mS times vdd, less a base current of under 1%
     vdd = 1.2 - PACKAGE_R * 6.6e-3
@@ -157,14 +170,14 @@ def test_sparam_collector_currents(tmp_path):
     assert figures["ic3_ma"] == pytest.approx(4.1667 * vdd, rel=0.01)
 
 
-def test_sparam_fails_on_a_missing_device(tmp_path):
-    figures, log = run_bench(tmp_path, "sparam", "dut_missing_device")
+def test_sparam_fails_on_a_missing_device(bench):
+    figures, log = bench("sparam", "dut_missing_device")
     assert errors(log)
     assert "ic1_ma" not in figures
 
 
-def test_antenna_figures(tmp_path):
-    figures, log = run_bench(tmp_path, "antenna", "dut_pad")
+def test_antenna_figures(bench):
+    figures, log = bench("antenna", "dut_pad")
     assert not errors(log), errors(log)
     omega = 2j * np.pi * BAND
     s11, _, _, _ = s_parameters(cascade(shunt(1 / (omega * 1e-6)), fixture_abcd(BAND, pad_core(BAND))))
@@ -176,8 +189,8 @@ def test_antenna_figures(tmp_path):
 # noise
 
 @pytest.mark.parametrize("temp", [16.85, 85])
-def test_noise_figure_of_an_attenuator(tmp_path, temp):
-    figures, log = run_bench(tmp_path, "noise", "dut_pad", temp=temp)
+def test_noise_figure_of_an_attenuator(bench, temp):
+    figures, log = bench("noise", "dut_pad", temp=temp)
     assert not errors(log), errors(log)
     # a passive two-port at T0 has F = 1 / available gain, and its excess noise scales with its temperature
     _, _, s21, s22 = s_parameters(fixture_abcd(BAND, pad_core(BAND)))
@@ -188,8 +201,8 @@ def test_noise_figure_of_an_attenuator(tmp_path, temp):
     assert figures["nf_4g_db"] == pytest.approx(nf[18], abs=0.05)
 
 
-def test_noise_share_of_a_series_resistor(tmp_path):
-    figures, log = run_bench(tmp_path, "noise", "dut_series_r1", temp=16.85)
+def test_noise_share_of_a_series_resistor(bench):
+    figures, log = bench("noise", "dut_series_r1", temp=16.85)
     assert not errors(log), errors(log)
     # r1 and the source are in series in one loop, so r1's share is R1 / 50 at 290 K
     resistance = 500.2
@@ -218,8 +231,8 @@ def supply_transfer(case, frequency):
 
 
 @pytest.mark.parametrize("case", ["dut_supply_flat", "dut_supply_highpass", "dut_supply_lowpass"])
-def test_supply_ripple(tmp_path, case):
-    figures, log = run_bench(tmp_path, "supply", case)
+def test_supply_ripple(bench, case):
+    figures, log = bench("supply", case)
     assert not errors(log), errors(log)
     vdd, out = supply_transfer(case, SUPPLY)
     assert figures["psr_max_db"] == pytest.approx(db(out).max(), abs=0.05)
@@ -230,8 +243,8 @@ def test_supply_ripple(tmp_path, case):
 
 # pulse
 
-def test_pulse_figures(tmp_path):
-    figures, log = run_bench(tmp_path, "pulse", "dut_gain")
+def test_pulse_figures(bench):
+    figures, log = bench("pulse", "dut_gain")
     assert not errors(log), errors(log)
 
     time = np.arange(0, 470e-9, 0.25e-12)
@@ -263,8 +276,8 @@ def test_pulse_figures(tmp_path):
 
 # two tones
 
-def test_iip3_of_a_cubic(tmp_path):
-    figures, log = run_bench(tmp_path, "iip3", "dut_cubic")
+def test_iip3_of_a_cubic(bench):
+    figures, log = bench("iip3", "dut_cubic")
     assert not errors(log), errors(log)
     emf = 2 * math.sqrt(2 * Z0 * 1e-3 * 10 ** (-45 / 10))
     amplitude = []
