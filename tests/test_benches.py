@@ -20,12 +20,14 @@ MODELS = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
 OSDI = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
 
 Z0 = 50.0
-K_BOLTZMANN = 1.380649e-23
 T0 = 290.0
 PAD_C = 100e-15
 MIXER_C = 150e-15
 PACKAGE_L = 1e-9
 PACKAGE_R = 0.5
+# the stand-ins in probes.sp draw 5.5 mS times vdd, 6.6 mA at 1.2 V
+STAND_IN_CONDUCTANCE = 6.6e-3 / 1.2
+STAND_IN_VDD = 1.2 - PACKAGE_R * 6.6e-3
 
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
 
@@ -164,7 +166,7 @@ def test_sparam_collector_currents(bench):
     figures, log = bench("sparam", "dut_pad")
     assert not errors(log), errors(log)
     # the stand-ins draw 0.25, 0.8333 and 4.1667 mS times vdd, less a base current of under 1%
-    vdd = 1.2 - PACKAGE_R * 6.6e-3
+    vdd = STAND_IN_VDD
     assert figures["ic1_ma"] == pytest.approx(2 * 0.25 * vdd, rel=0.01)
     assert figures["ic2_ma"] == pytest.approx(0.8333 * vdd, rel=0.01)
     assert figures["ic3_ma"] == pytest.approx(4.1667 * vdd, rel=0.01)
@@ -182,8 +184,7 @@ def test_antenna_figures(bench):
     omega = 2j * np.pi * BAND
     s11, _, _, _ = s_parameters(cascade(shunt(1 / (omega * 1e-6)), fixture_abcd(BAND, pad_core(BAND))))
     assert figures["antenna_s11_max_db"] == pytest.approx(db(s11).max(), abs=0.05)
-    vdd = 1.2 - PACKAGE_R * 6.6e-3
-    assert figures["antenna_ic1_ma"] == pytest.approx(2 * 0.25 * vdd, rel=0.01)
+    assert figures["antenna_ic1_ma"] == pytest.approx(2 * 0.25 * STAND_IN_VDD, rel=0.01)
 
 
 # noise
@@ -259,7 +260,7 @@ def test_pulse_figures(bench):
     assert figures["quiet_db"] == pytest.approx(20 * math.log10(0.3e-3 / pulse_peak), abs=0.15)
 
     # 120 ohm and 2.4 uH beside the stand-ins' 5.5 mS, behind the package
-    conductance = 6.6e-3 / 1.2
+    conductance = STAND_IN_CONDUCTANCE
     resistance = 120 + PACKAGE_R
     tau = (2.4e-6 + PACKAGE_L) / resistance
     ramp = 100e-9
