@@ -3,7 +3,7 @@
 
 * dc block on the antenna port
 * an antenna or filter that shorts rfin to vss would otherwise bypass LE and nearly double Ic of q1
-xcin rfin emit cap_cmim w=58u l=58u
+xcin emit rfin cap_cmim w=58u l=58u ; bottom plate on the pad side
 
 * common-base pair, LE returns the emitters to vss
 * 16 emitters at 0.6 mA: 1/gm of 43 ohm at 27 C, 51 ohm at 85 C, low rb

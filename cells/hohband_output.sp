@@ -2,7 +2,7 @@
 .subckt hohband_output in collector rfout ib vdd vss
 
 * input coupling
-xcc2 base in cap_cmim w=57.7u l=57.7u $ 5 pf, 10 ohm at 3.1 ghz against a 33 ohm input
+xcc2 in base cap_cmim w=57.7u l=57.7u $ 5 pf, 10 ohm at 3.1 ghz against a 33 ohm input, bottom plate on the base
 
 * output transistor, 16 emitters in four instances
 xq3a collector base e3a vss npn13G2 Nx=4
@@ -33,7 +33,7 @@ xrbr ib baseref vss rppd w=0.5u l=15.3u $ 8 kohm
 xcbyp ib vss cap_cmim w=51.6u l=51.6u $ 4 pf, grounds the bias node across the band
 
 * output coupling
-xcout rfout collector cap_cmim w=40.8u l=40.8u $ 2.5 pf, keeps vdd ripple through lc below -22 db at 100 mhz
+xcout collector rfout cap_cmim w=40.8u l=40.8u $ 2.5 pf, keeps vdd ripple through lc below -22 db at 100 mhz, bottom plate on rfout
 
 * wire and bottom-plate loads
 xwb base vss cparasitic c=40f
