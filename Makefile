@@ -5,7 +5,9 @@ VENV := build/venv
 SYSTEM_PYTHON := $(firstword $(wildcard /usr/bin/python3) python3)
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all typical test unit signoff pending
+KLAYOUT ?= klayout
+
+.PHONY: all typical test unit signoff pending layout
 
 all: typical
 
@@ -34,3 +36,7 @@ signoff:
 pending:
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
+
+# the drawn core, and each drawn block alone for its own checks
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/hohband_core.py

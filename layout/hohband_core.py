@@ -1,0 +1,468 @@
+import os
+import re
+
+import pya
+
+CELLS = 'cells'
+OUTPUT = 'build/gds'
+LIBRARY = 'SG13_dev'
+
+LAYERS = {
+    'Metal1': 8, 'Metal2': 10, 'Metal3': 30, 'Metal4': 50, 'Metal5': 67,
+    'TopMetal1': 126, 'TopMetal2': 134,
+    'Via1': 19, 'Via2': 29, 'Via3': 49, 'Via4': 66, 'TopVia1': 125, 'TopVia2': 133,
+    'prBoundary': 189,
+}
+METALS = ['Metal1', 'Metal2', 'Metal3', 'Metal4', 'Metal5', 'TopMetal1', 'TopMetal2']
+
+# via between each metal and the next: name, size, space, enclosure
+VIAS = [
+    ('Via1', 0.19, 0.29, 0.05),
+    ('Via2', 0.19, 0.29, 0.05),
+    ('Via3', 0.19, 0.29, 0.05),
+    ('Via4', 0.19, 0.29, 0.05),
+    ('TopVia1', 0.42, 0.42, 0.42),
+    ('TopVia2', 0.9, 1.06, 0.5),
+]
+
+RING = 2.5
+
+
+def um(value):
+    return int(round(value * 1000))
+
+
+def size(text):
+    scale = {'u': 1.0, 'n': 1e-3}
+    match = re.fullmatch(r'([0-9.]+)([un]?)', text)
+    return float(match.group(1)) * scale.get(match.group(2), 1e6)
+
+
+# schematic devices
+
+def devices(cell):
+    found = {}
+    inside = False
+    for line in open(os.path.join(CELLS, cell + '.sp')):
+        line = re.split(r'[;$]', line)[0].strip()
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == '.subckt' and words[1] == cell:
+            inside = True
+        elif words[0].lower() == '.ends':
+            inside = False
+        elif inside and words[0].lower().startswith('x'):
+            params = dict(word.split('=') for word in words if '=' in word)
+            plain = [word for word in words if '=' not in word]
+            found[plain[0].lower()] = {'nodes': plain[1:-1], 'model': plain[-1], 'params': params}
+    return found
+
+
+# drawing
+
+class Block:
+    def __init__(self, layout, name, width, height):
+        self.layout = layout
+        self.cell = layout.create_cell(name)
+        self.width = width
+        self.height = height
+        self.ports = {}
+        self.rect('prBoundary', 0, 0, width, height, datatype=4)
+
+    def layer(self, name, datatype=0):
+        return self.layout.layer(LAYERS[name], datatype)
+
+    def rect(self, name, x1, y1, x2, y2, datatype=0):
+        box = pya.Box(um(min(x1, x2)), um(min(y1, y2)), um(max(x1, x2)), um(max(y1, y2)))
+        for value in (box.left, box.bottom, box.right, box.top):
+            assert value % 5 == 0, (self.cell.name, name, x1, y1, x2, y2)
+        self.cell.shapes(self.layer(name, datatype)).insert(box)
+        return box
+
+    def device(self, pcell, params, x, y, rotation=0):
+        variant = self.layout.create_cell(pcell, LIBRARY, params)
+        if variant is None:
+            raise RuntimeError('no PCell ' + pcell)
+        trans = pya.Trans(rotation, False, um(x), um(y))
+        self.cell.insert(pya.CellInstArray(variant.cell_index(), trans))
+        return variant
+
+    def vias(self, via, x1, y1, x2, y2, inset=None):
+        name, side, space, enclosure = via
+        side, space = um(side), um(space)
+        inset = um(enclosure if inset is None else max(enclosure, inset))
+        start = []
+        for low, high in ((um(x1), um(x2)), (um(y1), um(y2))):
+            room = high - low - 2 * inset
+            count = (room + space) // (side + space)
+            if count < 1:
+                raise RuntimeError('no room for %s in %s' % (name, (x1, y1, x2, y2)))
+            spare = room - (count * side + (count - 1) * space)
+            start.append((low + inset + spare // 2 // 5 * 5, count))
+        (x0, columns), (y0, rows) = start
+        shapes = self.cell.shapes(self.layer(name))
+        for column in range(columns):
+            for row in range(rows):
+                x = x0 + column * (side + space)
+                y = y0 + row * (side + space)
+                shapes.insert(pya.Box(x, y, x + side, y + side))
+
+    def stack(self, bottom, top, x1, y1, x2, y2, inset=None):
+        low, high = METALS.index(bottom), METALS.index(top)
+        for index in range(low, high + 1):
+            self.rect(METALS[index], x1, y1, x2, y2)
+        for index in range(low, high):
+            self.vias(VIAS[index], x1, y1, x2, y2, inset)
+
+    def ring(self):
+        # vss ring on metal1 to metal3 over a substrate tie on every side
+        # the vias keep 0.15 um from each side's edge, so that the arrays of two sides never come closer than their space
+        width, height, ring = self.width, self.height, RING
+        for box in ((0, 0, width, ring), (0, height - ring, width, height),
+                    (0, ring, ring, height - ring), (width - ring, ring, width, height - ring)):
+            self.stack('Metal1', 'Metal3', *box, inset=0.15)
+        middle = (ring - 1.0) / 2
+        for y in (middle, height - ring + middle):
+            self.device('ptap1', {'w': '%.3fu' % (width - 2.0), 'l': '1u'}, 1.0, y)
+        for x in (middle, width - ring + middle):
+            self.device('ptap1', {'w': '1u', 'l': '%.3fu' % (height - 6.0)}, x, 3.0)
+
+    def port(self, name, metal, x1, y1, x2, y2):
+        self.rect(metal, x1, y1, x2, y2)
+        self.ports[name] = (metal, (x1, y1, x2, y2))
+
+    def label(self, name, metal, box):
+        x1, y1, x2, y2 = box
+        self.rect(metal, x1, y1, x2, y2, datatype=2)
+        text = pya.Text(name, pya.Trans(um((x1 + x2) / 2), um((y1 + y2) / 2)))
+        self.cell.shapes(self.layer(metal, 25)).insert(text)
+
+    def label_ports(self):
+        for name, (metal, box) in self.ports.items():
+            self.label(name, metal, box)
+
+
+def cap(block, device, x, y):
+    params = block_params(device)
+    block.device('cmim', params, x, y)
+    return x, y, x + size(params['w']), y + size(params['l'])
+
+
+def block_params(device):
+    return {key: value for key, value in device['params'].items() if key in ('w', 'l')}
+
+
+# hohband_decap
+
+DECAP_ROWS = [
+    'damp damp damp damp damp',
+    'damp vdd vdd vdd vdd',
+    'vddf vddf vddf vddf vddf',
+]
+
+
+def draw_decap(layout):
+    parts = devices('hohband_decap')
+    block = Block(layout, 'hohband_decap', 210.0, 128.0)
+    block.ring()
+
+    # capacitor array, top plates grouped by net
+    caps = {}
+    for name, device in parts.items():
+        if device['model'] == 'cap_cmim':
+            caps.setdefault(device['nodes'][0], []).append(device)
+    side = max(size(device['params']['w']) for group in caps.values() for device in group)
+    pitch = side + 2.0
+    left, bottom = 4.0, 4.5
+    plates = {}
+    for row, text in enumerate(reversed(DECAP_ROWS)):
+        for column, net in enumerate(text.split()):
+            x1, y1, x2, y2 = cap(block, caps[net].pop(), left + column * pitch, bottom + row * pitch)
+            plates.setdefault(net, []).append((x1, y1, x2, y2))
+    assert not any(caps.values()), 'capacitors left without a place in the array'
+    right = left + 4 * pitch + side
+    top = bottom + 2 * pitch + side
+
+    # join each group's top plates
+    for net, boxes in plates.items():
+        for a in boxes:
+            for b in boxes:
+                if a[2] < b[0] and abs(a[1] - b[1]) < 1 and b[0] - a[2] < pitch:
+                    block.rect('TopMetal1', a[2] - 1.0, a[1] + 1.0, b[0] + 1.0, a[3] - 1.0)
+                if a[3] < b[1] and abs(a[0] - b[0]) < 1 and b[1] - a[3] < pitch:
+                    block.rect('TopMetal1', a[0] + 1.0, a[3] - 1.0, a[2] - 1.0, b[1] + 1.0)
+
+    # bottom plates, one vss sheet tied to the ring
+    sheet_top = top + 8.5
+    block.rect('Metal5', 0.5, 0.5, right + 0.6, sheet_top)
+    block.stack('Metal3', 'Metal5', 0.5, 3.0, 2.3, sheet_top)
+    block.stack('Metal3', 'Metal5', 3.0, 0.5, right + 0.6, 2.3)
+
+    # vss on topmetal along the top edge
+    block.rect('TopMetal1', 0.5, top + 1.7, right + 0.6, sheet_top)
+    block.vias(VIAS[4], 0.5, top + 1.7, right + 0.6, sheet_top)
+    block.vias(VIAS[5], 0.5, top + 1.7, right - 2.0, sheet_top)
+    block.port('vss', 'TopMetal2', 0.5, top + 1.7, right - 2.0, block.height)
+
+    # resistor column beside the array
+    column = right + 4.0
+    row_bottom, row_top = {}, {}
+    for net in plates:
+        for box in plates[net]:
+            if abs(box[2] - right) < 1e-6:
+                block.rect('TopMetal1', right - 1.0, box[1] + 1.0, column + 5.5, box[3] - 1.0)
+                row_bottom[net], row_top[net] = box[1], box[3]
+
+    # rf0 from vdd down to vddf
+    length = size(parts['xrf0']['params']['l'])
+    end = row_bottom['vdd'] - 0.1
+    block.device('rsil', block_params(parts['xrf0']), column, end - length)
+    block.stack('Metal1', 'TopMetal1', column, end + 0.07, column + 4.0, end + 2.2)
+    block.stack('Metal1', 'TopMetal1', column, end - length - 2.3, column + 4.0, end - length - 0.07)
+
+    # rdamp from vdd up to damp
+    length = size(parts['xrdamp']['params']['l'])
+    start = (row_top['vdd'] + row_bottom['damp']) / 2 - length / 2
+    start = round(start * 200) / 200
+    block.device('rsil', block_params(parts['xrdamp']), column, start)
+    block.stack('Metal1', 'TopMetal1', column, start - 2.1, column + 4.0, start - 0.07)
+    block.stack('Metal1', 'TopMetal1', column, start + length + 0.07, column + 4.0, start + length + 2.4)
+
+    # vdd strap over the column, reaching both edges
+    strap = (column - 2.0, column + 8.0)
+    block.port('vdd', 'TopMetal2', strap[0], 0.0, strap[1], block.height)
+    block.vias(VIAS[5], strap[0], row_bottom['vdd'] + 1.0, column + 5.5, row_top['vdd'] - 1.0)
+
+    # vddf to the stages below
+    block.port('vddf', 'TopMetal1', left, 0.0, right, row_bottom['vddf'] + 1.0)
+    return block
+
+
+# hohband_output
+
+def draw_output(layout):
+    parts = devices('hohband_output')
+    block = Block(layout, 'hohband_output', 90.0, 174.0)
+    block.ring()
+
+    # bias bypass and its reference corner
+    cbyp = cap(block, parts['xcbyp'], 4.5, 4.5)
+    block.port('ib', 'TopMetal1', 20.0, 0.0, 30.0, cbyp[1] + 1.0)
+    block.port('vss', 'Metal1', 0.0, 0.0, 10.0, RING)
+    block.rect('Metal5', 0.5, 0.5, cbyp[2] + 0.6, cbyp[3] + 0.6)
+    block.stack('Metal3', 'Metal5', 0.5, 3.0, 2.3, cbyp[3] + 0.6)
+    block.stack('Metal3', 'Metal5', 3.0, 0.5, cbyp[2] + 0.6, 2.3)
+
+    # reference transistor qr3 and its emitter resistor
+    qx, qy = 70.0, 12.0
+    block.device('npn13G2', {'Nx': int(parts['xqr3']['params']['Nx'])}, qx, qy)
+    block.device('ptap1', {'w': '1u', 'l': '8u'}, 76.0, qy - 4.0)
+    block.rect('Metal1', 76.0, 1.0, 77.0, qy + 4.0)
+    length = size(parts['xrer']['params']['l'])
+    block.device('rsil', block_params(parts['xrer']), 82.0, 5.0)
+    block.rect('Metal1', 82.0, 1.0, 83.0, 4.93)
+    block.stack('Metal1', 'Metal2', 82.0, 5.0 + length + 0.07, 83.0, 5.0 + length + 1.5)
+    block.rect('Metal2', qx + 0.925, qy - 0.785, 83.0, qy + 0.77)
+    block.rect('Metal2', 82.0, qy - 0.785, 83.0, 5.0 + length + 1.5)
+
+    # base feed of the reference, rbr from ib to baseref
+    length = size(parts['xrbr']['params']['l'])
+    width = size(parts['xrbr']['params']['w'])
+    block.device('rppd', dict(block_params(parts['xrbr']), b='0', ps='0.18u'), 64.0, qy + 0.5)
+    block.rect('Metal1', 64.0, qy - 1.26, qx - 0.975, qy - 1.02)
+    block.rect('Metal1', 64.0, qy - 1.26, 64.0 + width, qy + 0.5 - 0.13)
+
+    # ib node: qr3 collector, rbr, rb3 and the bypass plate
+    ib_bar = qy + 0.5 + length + 0.13
+    block.rect('Metal1', 62.0, ib_bar, qx + 0.5, ib_bar + 1.0)
+    block.rect('Metal1', qx - 0.5, qy + 1.01, qx + 0.5, ib_bar + 1.0)
+    block.stack('Metal1', 'TopMetal1', 58.0, ib_bar + 2.0, 61.5, ib_bar + 8.0)
+    block.rect('Metal1', 58.0, ib_bar, 62.0, ib_bar + 8.0)
+    block.rect('TopMetal1', cbyp[2] - 1.0, ib_bar + 2.0, 61.5, ib_bar + 8.0)
+
+    # rb3 from ib up to the base bus
+    length = size(parts['xrb3']['params']['l'])
+    rb3 = 52.0
+    block.device('rppd', dict(block_params(parts['xrb3']), b='0', ps='0.18u'), 62.0, rb3)
+    block.rect('Metal1', 62.0, ib_bar, 63.0, rb3 - 0.13)
+
+    # coupling capacitor cc2, bottom plate on the base
+    cc2 = cap(block, parts['xcc2'], 4.5, 59.0)
+    block.port('in', 'TopMetal1', 0.0, 62.0, cc2[0] + 1.0, 72.0)
+    block.rect('Metal5', cc2[0] - 0.6, cc2[1] - 0.6, 63.5, cc2[3] + 0.6)
+    block.stack('Metal1', 'Metal5', 61.5, rb3 + length + 0.13, 63.5, cc2[3] + 0.6)
+
+    # q3 column, each instance with its own emitter resistor
+    q3 = [name for name in sorted(parts) if name.startswith('xq3')]
+    first, pitch = 67.0, 14.0
+    collector = (67.5, 72.5)
+    for index, name in enumerate(q3):
+        y = first + index * pitch
+        block.device('npn13G2', {'Nx': int(parts[name]['params']['Nx'])}, 67.0, y)
+        block.rect('Metal1', 63.5, y - 1.26, 68.0, y - 1.02)
+        block.rect('Metal2', collector[0], y + 1.02, collector[1], y + 1.46)
+        block.vias(VIAS[0], collector[0], y + 1.02, collector[1], y + 1.46, inset=0.1)
+        block.vias(VIAS[1], collector[0], y + 1.02, collector[1], y + 1.46, inset=0.1)
+        resistor = 'xre3' + name[3:]
+        block.device('rsil', block_params(parts[resistor]), 77.0, y + 2.0, rotation=3)
+        block.rect('Metal1', 75.8, y - 1.98, 76.93, y + 1.98)
+        block.rect('Metal2', 73.4, y - 0.785, 76.93, y + 0.77)
+        block.vias(VIAS[0], 75.8, y - 0.785, 76.93, y + 0.77)
+        block.rect('Metal1', 77.07 + size(parts[resistor]['params']['l']), y - 1.98, block.width - RING, y + 1.98)
+    for index in range(-1, len(q3)):
+        y = first + index * pitch + 6.7
+        block.device('ptap1', {'w': '12u', 'l': '1u'}, 64.0, y)
+        block.rect('Metal1', 64.0, y + 0.2, block.width - RING, y + 0.8)
+
+    # feedback capacitor cfb, top plate on the base
+    cfb = cap(block, parts['xcfb'], 4.5, cc2[3] + 4.8)
+    block.rect('Metal5', cfb[0] - 0.6, cfb[1] - 0.6, cfb[2] + 0.6, cfb[3] + 0.6)
+    block.stack('Metal5', 'TopMetal1', 42.2, cc2[3] + 1.7, 45.3, cfb[1] + 2.5)
+    block.rect('TopMetal1', cfb[2] - 1.0, cc2[3] + 1.7, 44.8, cfb[1] + 2.5)
+    block.rect('Metal5', 42.2, cc2[3], 45.3, cfb[1] + 2.5)
+
+    # output capacitor cout, bottom plate on rfout
+    cout = cap(block, parts['xcout'], 46.5, cc2[3] + 11.3)
+    block.rect('Metal5', cout[0] - 0.6, cout[1] - 0.6, block.width, cout[3] + 0.6)
+
+    # collector bus up to the top plate of cout
+    top_q3 = first + (len(q3) - 1) * pitch
+    block.rect('Metal3', collector[0], first + 1.02, collector[1], cc2[3] + 3.0)
+    block.stack('Metal3', 'TopMetal1', collector[0], cc2[3] + 0.3, collector[1], cc2[3] + 3.0)
+    block.rect('TopMetal1', collector[0], cc2[3] + 0.3, collector[1], cout[1] + 1.0)
+
+    # rfb from the collector to the bottom plate of cfb
+    length = size(parts['xrfb']['params']['l'])
+    rfb = cc2[3] + 4.0
+    block.device('rppd', dict(block_params(parts['xrfb']), b='0', ps='0.18u'), 48.0, rfb)
+    block.stack('Metal1', 'Metal3', 48.0, cc2[3] + 1.3, 52.0, rfb - 0.13)
+    block.rect('Metal3', 52.0, cc2[3] + 1.3, collector[0], cc2[3] + 3.0)
+    block.stack('Metal1', 'Metal5', 48.0, rfb + length + 0.13, 52.0, rfb + length + 3.7)
+    block.rect('Metal5', cfb[2], rfb + length + 1.8, 52.0, rfb + length + 3.7)
+
+    # collector and rfout up to topmetal2 at the right edge
+    block.vias(VIAS[5], 60.0, cout[1] + 12.0, cout[2] - 1.0, cout[1] + 32.0)
+    block.port('collector', 'TopMetal2', 60.0, cout[1] + 12.0, block.width, cout[1] + 32.0)
+    block.rect('Metal5', 76.0, cc2[3] + 1.3, block.width, cout[1])
+    block.stack('Metal5', 'TopMetal1', 76.0, cc2[3] + 1.3, block.width, cout[1] - 3.5)
+    block.port('rfout', 'TopMetal2', 76.0, cc2[3] + 1.3, block.width, cout[1] - 3.5)
+    block.vias(VIAS[5], 76.0, cc2[3] + 1.3, block.width, cout[1] - 3.5)
+
+    # vdd has no device here, its port only carries the supply across the edge
+    block.port('vdd', 'TopMetal2', 0.0, 162.0, 10.0, 168.0)
+    return block
+
+
+# blocks still being changed: empty cells of their planned size
+
+PLACEHOLDERS = {
+    'hohband_input': (128.0, 88.0),
+    'hohband_gain': (82.0, 88.0),
+    'hohband_bias': (300.0, 84.0),
+}
+
+
+def draw_placeholder(layout, name):
+    width, height = PLACEHOLDERS[name]
+    return Block(layout, name, width, height)
+
+
+# hohband_core
+
+FLOORPLAN = {
+    'hohband_bias': (0.0, 0.0),
+    'hohband_input': (0.0, 84.0),
+    'hohband_gain': (128.0, 84.0),
+    'hohband_output': (210.0, 84.0),
+    'hohband_decap': (0.0, 172.0),
+}
+
+
+def new_layout():
+    layout = pya.Layout()
+    layout.technology_name = 'sg13g2'
+    layout.dbu = 0.001
+    return layout
+
+
+def draw_core(layout):
+    core = Block(layout, 'hohband_core', 300.0, 300.0)
+    blocks = {
+        'hohband_decap': draw_decap(layout),
+        'hohband_output': draw_output(layout),
+    }
+    for name in PLACEHOLDERS:
+        blocks[name] = draw_placeholder(layout, name)
+    for name, (x, y) in FLOORPLAN.items():
+        core.cell.insert(pya.CellInstArray(blocks[name].cell.cell_index(), pya.Trans(um(x), um(y))))
+
+    # vss grid along the outline of every block still empty
+    for name in PLACEHOLDERS:
+        x, y = FLOORPLAN[name]
+        width, height = PLACEHOLDERS[name]
+        for metal in METALS[:3]:
+            core.rect(metal, x, y, x + width, y + RING)
+            core.rect(metal, x, y + height - RING, x + width, y + height)
+            core.rect(metal, x, y, x + RING, y + height)
+            core.rect(metal, x + width - RING, y, x + width, y + height)
+
+    def moved(name, port):
+        metal, (x1, y1, x2, y2) = blocks[name].ports[port]
+        x, y = FLOORPLAN[name]
+        return metal, (x1 + x, y1 + y, x2 + x, y2 + y)
+
+    # supply from the top edge down to the bias block
+    metal, (x1, y1, x2, y2) = moved('hohband_decap', 'vdd')
+    core.rect(metal, x1, FLOORPLAN['hohband_gain'][1], x2, y1)
+    core.label('vdd', metal, (x1, y2 - 2.0, x2, y2))
+    metal, (x3, y3, x4, y4) = moved('hohband_output', 'vdd')
+    core.rect(metal, x2, y3, x3, y4)
+    metal, (x1, y1, x2, y2) = moved('hohband_decap', 'vss')
+    core.label('vss', metal, (x1, y2 - 2.0, x2, y2))
+
+    # rf output side
+    metal, box = moved('hohband_output', 'rfout')
+    core.label('rfout', metal, (box[2] - 2.0, box[1], box[2], box[3]))
+    metal, box = moved('hohband_output', 'collector')
+    core.label('c3', metal, (box[2] - 2.0, box[1], box[2], box[3]))
+
+    # pins of the blocks still empty, on stubs at the edge
+    stubs = {
+        'rfin': (0.0, 150.0, 6.0, 160.0),
+        'emit': (0.0, 110.0, 6.0, 120.0),
+        'peak1': (60.0, 0.0, 70.0, 6.0),
+        'n1': (100.0, 0.0, 110.0, 6.0),
+        'peak2': (150.0, 0.0, 160.0, 6.0),
+        'n2': (180.0, 0.0, 190.0, 6.0),
+        'ibias': (230.0, 0.0, 236.0, 6.0),
+        'trim2': (244.0, 0.0, 250.0, 6.0),
+        'trim1': (258.0, 0.0, 264.0, 6.0),
+        'trim0': (272.0, 0.0, 278.0, 6.0),
+    }
+    for name, box in stubs.items():
+        core.rect('TopMetal2', *box)
+        core.label(name, 'TopMetal2', box)
+    return core
+
+
+def main():
+    os.makedirs(OUTPUT, exist_ok=True)
+
+    layout = new_layout()
+    draw_core(layout)
+    core = layout.cell('hohband_core')
+    layout.write(os.path.join(OUTPUT, 'hohband_core.gds'), pya.SaveLayoutOptions())
+    print('hohband_core', core.bbox().width() / 1000, 'x', core.bbox().height() / 1000, 'um')
+
+    # every drawn block alone, with its ports labelled, for its own checks
+    for draw in (draw_decap, draw_output):
+        layout = new_layout()
+        block = draw(layout)
+        block.label_ports()
+        options = pya.SaveLayoutOptions()
+        options.add_cell(block.cell.cell_index())
+        layout.write(os.path.join(OUTPUT, block.cell.name + '.gds'), options)
+
+
+main()
