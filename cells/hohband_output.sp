@@ -35,10 +35,4 @@ xcbyp ib vss cap_cmim w=51.6u l=51.6u $ 4 pf, grounds the bias node across the b
 * output coupling
 xcout collector rfout cap_cmim w=40.8u l=40.8u $ 2.5 pf, keeps vdd ripple through lc below -22 db at 100 mhz, bottom plate on rfout
 
-* wire and bottom-plate loads
-xwb base vss cparasitic c=40f
-xwc collector vss cparasitic c=20f
-xwo rfout vss cparasitic c=15f
-xwi in vss cparasitic c=10f
-
 .ends hohband_output
