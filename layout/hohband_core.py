@@ -143,14 +143,14 @@ class Block:
             self.label(name, metal, box)
 
 
-def cap(block, device, x, y):
-    params = block_params(device)
+def dimensions(device):
+    return {key: value for key, value in device['params'].items() if key in ('w', 'l')}
+
+
+def capacitor(block, device, x, y):
+    params = dimensions(device)
     block.device('cmim', params, x, y)
     return x, y, x + size(params['w']), y + size(params['l'])
-
-
-def block_params(device):
-    return {key: value for key, value in device['params'].items() if key in ('w', 'l')}
 
 
 # hohband_decap
@@ -178,7 +178,7 @@ def draw_decap(layout):
     plates = {}
     for row, text in enumerate(reversed(DECAP_ROWS)):
         for column, net in enumerate(text.split()):
-            x1, y1, x2, y2 = cap(block, caps[net].pop(), left + column * pitch, bottom + row * pitch)
+            x1, y1, x2, y2 = capacitor(block, caps[net].pop(), left + column * pitch, bottom + row * pitch)
             plates.setdefault(net, []).append((x1, y1, x2, y2))
     assert not any(caps.values()), 'capacitors left without a place in the array'
     right = left + 4 * pitch + side
@@ -217,7 +217,7 @@ def draw_decap(layout):
     # rf0 from vdd down to vddf
     length = size(parts['xrf0']['params']['l'])
     end = row_bottom['vdd'] - 0.1
-    block.device('rsil', block_params(parts['xrf0']), column, end - length)
+    block.device('rsil', dimensions(parts['xrf0']), column, end - length)
     block.stack('Metal1', 'TopMetal1', column, end + 0.07, column + 4.0, end + 2.2)
     block.stack('Metal1', 'TopMetal1', column, end - length - 2.3, column + 4.0, end - length - 0.07)
 
@@ -225,7 +225,7 @@ def draw_decap(layout):
     length = size(parts['xrdamp']['params']['l'])
     start = (row_top['vdd'] + row_bottom['damp']) / 2 - length / 2
     start = round(start * 200) / 200
-    block.device('rsil', block_params(parts['xrdamp']), column, start)
+    block.device('rsil', dimensions(parts['xrdamp']), column, start)
     block.stack('Metal1', 'TopMetal1', column, start - 2.1, column + 4.0, start - 0.07)
     block.stack('Metal1', 'TopMetal1', column, start + length + 0.07, column + 4.0, start + length + 2.4)
 
@@ -247,7 +247,7 @@ def draw_output(layout):
     block.ring()
 
     # bias bypass and its reference corner
-    cbyp = cap(block, parts['xcbyp'], 4.5, 4.5)
+    cbyp = capacitor(block, parts['xcbyp'], 4.5, 4.5)
     block.port('ib', 'TopMetal1', 20.0, 0.0, 30.0, cbyp[1] + 1.0)
     block.port('vss', 'Metal1', 0.0, 0.0, 10.0, RING)
     block.rect('Metal5', 0.5, 0.5, cbyp[2] + 0.6, cbyp[3] + 0.6)
@@ -260,7 +260,7 @@ def draw_output(layout):
     block.device('ptap1', {'w': '1u', 'l': '8u'}, 76.0, qy - 4.0)
     block.rect('Metal1', 76.0, 1.0, 77.0, qy + 4.0)
     length = size(parts['xrer']['params']['l'])
-    block.device('rsil', block_params(parts['xrer']), 82.0, 5.0)
+    block.device('rsil', dimensions(parts['xrer']), 82.0, 5.0)
     block.rect('Metal1', 82.0, 1.0, 83.0, 4.93)
     block.stack('Metal1', 'Metal2', 82.0, 5.0 + length + 0.07, 83.0, 5.0 + length + 1.5)
     block.rect('Metal2', qx + 0.925, qy - 0.785, 83.0, qy + 0.77)
@@ -269,7 +269,7 @@ def draw_output(layout):
     # base feed of the reference, rbr from ib to baseref
     length = size(parts['xrbr']['params']['l'])
     width = size(parts['xrbr']['params']['w'])
-    block.device('rppd', dict(block_params(parts['xrbr']), b='0', ps='0.18u'), 64.0, qy + 0.5)
+    block.device('rppd', dimensions(parts['xrbr']), 64.0, qy + 0.5)
     block.rect('Metal1', 64.0, qy - 1.26, qx - 0.975, qy - 1.02)
     block.rect('Metal1', 64.0, qy - 1.26, 64.0 + width, qy + 0.5 - 0.13)
 
@@ -284,11 +284,11 @@ def draw_output(layout):
     # rb3 from ib up to the base bus
     length = size(parts['xrb3']['params']['l'])
     rb3 = 52.0
-    block.device('rppd', dict(block_params(parts['xrb3']), b='0', ps='0.18u'), 62.0, rb3)
+    block.device('rppd', dimensions(parts['xrb3']), 62.0, rb3)
     block.rect('Metal1', 62.0, ib_bar, 63.0, rb3 - 0.13)
 
     # coupling capacitor cc2, bottom plate on the base
-    cc2 = cap(block, parts['xcc2'], 4.5, 59.0)
+    cc2 = capacitor(block, parts['xcc2'], 4.5, 59.0)
     block.port('in', 'TopMetal1', 0.0, 62.0, cc2[0] + 1.0, 72.0)
     block.rect('Metal5', cc2[0] - 0.6, cc2[1] - 0.6, 63.5, cc2[3] + 0.6)
     block.stack('Metal1', 'Metal5', 61.5, rb3 + length + 0.13, 63.5, cc2[3] + 0.6)
@@ -305,7 +305,7 @@ def draw_output(layout):
         block.vias(VIAS[0], collector[0], y + 1.02, collector[1], y + 1.46, inset=0.1)
         block.vias(VIAS[1], collector[0], y + 1.02, collector[1], y + 1.46, inset=0.1)
         resistor = 'xre3' + name[3:]
-        block.device('rsil', block_params(parts[resistor]), 77.0, y + 2.0, rotation=3)
+        block.device('rsil', dimensions(parts[resistor]), 77.0, y + 2.0, rotation=3)
         block.rect('Metal1', 75.8, y - 1.98, 76.93, y + 1.98)
         block.rect('Metal2', 73.4, y - 0.785, 76.93, y + 0.77)
         block.vias(VIAS[0], 75.8, y - 0.785, 76.93, y + 0.77)
@@ -316,18 +316,17 @@ def draw_output(layout):
         block.rect('Metal1', 64.0, y + 0.2, block.width - RING, y + 0.8)
 
     # feedback capacitor cfb, top plate on the base
-    cfb = cap(block, parts['xcfb'], 4.5, cc2[3] + 4.8)
+    cfb = capacitor(block, parts['xcfb'], 4.5, cc2[3] + 4.8)
     block.rect('Metal5', cfb[0] - 0.6, cfb[1] - 0.6, cfb[2] + 0.6, cfb[3] + 0.6)
     block.stack('Metal5', 'TopMetal1', 42.2, cc2[3] + 1.7, 45.3, cfb[1] + 2.5)
     block.rect('TopMetal1', cfb[2] - 1.0, cc2[3] + 1.7, 44.8, cfb[1] + 2.5)
     block.rect('Metal5', 42.2, cc2[3], 45.3, cfb[1] + 2.5)
 
     # output capacitor cout, bottom plate on rfout
-    cout = cap(block, parts['xcout'], 46.5, cc2[3] + 11.3)
+    cout = capacitor(block, parts['xcout'], 46.5, cc2[3] + 11.3)
     block.rect('Metal5', cout[0] - 0.6, cout[1] - 0.6, block.width, cout[3] + 0.6)
 
     # collector bus up to the top plate of cout
-    top_q3 = first + (len(q3) - 1) * pitch
     block.rect('Metal3', collector[0], first + 1.02, collector[1], cc2[3] + 3.0)
     block.stack('Metal3', 'TopMetal1', collector[0], cc2[3] + 0.3, collector[1], cc2[3] + 3.0)
     block.rect('TopMetal1', collector[0], cc2[3] + 0.3, collector[1], cout[1] + 1.0)
@@ -335,7 +334,7 @@ def draw_output(layout):
     # rfb from the collector to the bottom plate of cfb
     length = size(parts['xrfb']['params']['l'])
     rfb = cc2[3] + 4.0
-    block.device('rppd', dict(block_params(parts['xrfb']), b='0', ps='0.18u'), 48.0, rfb)
+    block.device('rppd', dimensions(parts['xrfb']), 48.0, rfb)
     block.stack('Metal1', 'Metal3', 48.0, cc2[3] + 1.3, 52.0, rfb - 0.13)
     block.rect('Metal3', 52.0, cc2[3] + 1.3, collector[0], cc2[3] + 3.0)
     block.stack('Metal1', 'Metal5', 48.0, rfb + length + 0.13, 52.0, rfb + length + 3.7)
@@ -357,9 +356,9 @@ def draw_output(layout):
 # blocks still being changed: empty cells of their planned size
 
 PLACEHOLDERS = {
-    'hohband_input': (128.0, 88.0),
-    'hohband_gain': (82.0, 88.0),
-    'hohband_bias': (300.0, 84.0),
+    'hohband_input': (128.0, 92.0),
+    'hohband_gain': (82.0, 92.0),
+    'hohband_bias': (300.0, 80.0),
 }
 
 
@@ -372,9 +371,9 @@ def draw_placeholder(layout, name):
 
 FLOORPLAN = {
     'hohband_bias': (0.0, 0.0),
-    'hohband_input': (0.0, 84.0),
-    'hohband_gain': (128.0, 84.0),
-    'hohband_output': (210.0, 84.0),
+    'hohband_input': (0.0, 80.0),
+    'hohband_gain': (128.0, 80.0),
+    'hohband_output': (210.0, 80.0),
     'hohband_decap': (0.0, 172.0),
 }
 
