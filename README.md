@@ -19,7 +19,7 @@ VDD -> hohband_decap -> VSS, and VDD -> Rf0 -> VDDF
 
 ## Results
 
-Every figure below comes from `signoff run signoff/hohband.toml` (the run that `make test` makes) on the transistor-level schematic with estimated wire loads. No layout is drawn yet, so no figure is extracted. The tt column is the typical corner (1.2 V, 27 C). The worst column is the worst of the five corners (tt, slow_hot, slow_cold, fast_cold, fast_hot), or of the 30 mismatch samples for the mismatch rows.
+Every figure below comes from `signoff run signoff/hohband.toml` (the run that `make test` makes) on the transistor-level schematic with estimated wire loads. The layout is not complete yet, so no figure is extracted. The tt column is the typical corner (1.2 V, 27 C). The worst column is the worst of the five corners (tt, slow_hot, slow_cold, fast_cold, fast_hot), or of the 30 mismatch samples for the mismatch rows.
 
 | row | limit | tt | worst (corner) | status |
 |---|---|---|---|---|
@@ -46,11 +46,12 @@ Nothing is signed off until the layout, the extraction and the model exist. The 
 
 ## Use
 
-The tools come with the machine image: ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT` and `signoff`. `.ci/run` installs the Debian packages that the project uses (make, python3, python3-venv, rsync, git) and then calls `make test`, which makes a Python venv with numpy and pytest for the tests of the benches' own measurements.
+The tools come with the machine image: ngspice 45, KLayout 0.30 (for `make layout`), the IHP SG13G2 PDK under `$PDK_ROOT` and `signoff`. `.ci/run` installs the Debian packages that the project uses (make, python3, python3-venv, rsync, git) and then calls `make test`, which makes a Python venv with numpy and pytest for the tests of the benches' own measurements.
 
 ```
 make          # the whole amplifier at the typical corner, one table per bench
 make test     # known-answer tests of the benches, signoff run on every row and corner, the open items
+make layout   # the drawn core, and each drawn block alone, as GDS in build/gds
 ```
 
 `signoff` is the project's sign-off tool and is needed to run either command. It simulates every bench at every corner and over mismatch, and holds each figure to its limit. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, and `SIGNOFF FAIL` or `SIGNOFF ERROR` fails the build.
@@ -60,6 +61,7 @@ make test     # known-answer tests of the benches, signoff run on every row and 
 | folder | contents |
 |---|---|
 | cells | one hand-written SPICE subcircuit per block: the leaves hohband_input, hohband_gain, hohband_output, hohband_bias and hohband_decap, the coil model hohband_coil, the core hohband_core and the top level hohband |
+| layout | the klayout.db script that draws hohband_core with the blocks as subcells |
 | benches | plain ngspice testbenches (sparam, noise, supply, pulse, iip3, antenna) around a shared fixture of package, reference, trim pins, pad and mixer load |
 | signoff | the sign-off configuration, the locked limits (copied unchanged) and the pending list |
 | tests | known-answer tests of the figures that the benches compute, run on the benches as they are with simple circuits from tests/cases in place of the amplifier |
