@@ -6,6 +6,7 @@ SYSTEM_PYTHON := $(firstword $(wildcard /usr/bin/python3) python3)
 PYTHON := $(VENV)/bin/python
 
 KLAYOUT ?= klayout
+PDK_ROOT ?= /opt/pdk
 
 .PHONY: all typical test unit signoff pending layout
 

@@ -16,6 +16,7 @@ LAYERS = {
 METALS = ['Metal1', 'Metal2', 'Metal3', 'Metal4', 'Metal5', 'TopMetal1', 'TopMetal2']
 
 # via between each metal and the next: name, size, space, enclosure
+# the small vias keep 0.29 um, the space that arrays of more than 3 x 3 need, so one rule serves every array
 VIAS = [
     ('Via1', 0.19, 0.29, 0.05),
     ('Via2', 0.19, 0.29, 0.05),
