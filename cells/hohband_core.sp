@@ -8,7 +8,7 @@ xgain n1 n2 peak2 i2 vddf vss hohband_gain
 xout n2 c3 rfout i3 vdd vss hohband_output
 
 * estimated wire loads
-xwrfin rfin vss cparasitic c=20f
+xwrfin rfin vss cparasitic c=52f
 xwemit emit vss cparasitic c=10f
 xwn1 n1 vss cparasitic c=15f
 xwn2 n2 vss cparasitic c=15f

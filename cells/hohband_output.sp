@@ -38,7 +38,7 @@ xcout collector rfout cap_cmim w=40.8u l=40.8u $ 2.5 pf, keeps vdd ripple throug
 * wire and bottom-plate loads
 xwb base vss cparasitic c=40f
 xwc collector vss cparasitic c=20f
-xwo rfout vss cparasitic c=15f
+xwo rfout vss cparasitic c=32f
 xwi in vss cparasitic c=10f
 
 .ends hohband_output
