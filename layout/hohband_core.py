@@ -357,9 +357,9 @@ def draw_output(layout):
 # blocks still being changed: empty cells of their planned size
 
 PLACEHOLDERS = {
-    'hohband_input': (128.0, 92.0),
-    'hohband_gain': (82.0, 92.0),
-    'hohband_bias': (300.0, 80.0),
+    'hohband_input': (128.0, 100.0),
+    'hohband_gain': (82.0, 100.0),
+    'hohband_bias': (300.0, 72.0),
 }
 
 
@@ -372,9 +372,9 @@ def draw_placeholder(layout, name):
 
 FLOORPLAN = {
     'hohband_bias': (0.0, 0.0),
-    'hohband_input': (0.0, 80.0),
-    'hohband_gain': (128.0, 80.0),
-    'hohband_output': (210.0, 80.0),
+    'hohband_input': (0.0, 72.0),
+    'hohband_gain': (128.0, 72.0),
+    'hohband_output': (210.0, 72.0),
     'hohband_decap': (0.0, 172.0),
 }
 
