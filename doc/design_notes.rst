@@ -33,6 +33,26 @@ Headroom of the PMOS outputs
 Power-up settling
    In ``signoff run`` the pulse bench shows the supply current settling to 1% in 234 to 261 ns after the 100 ns supply ramp. The PMOS mirror's gate node carries about 35 pF and is charged from 50 uA. In the mirror's own testbench, when the reference current was applied before VDD rose, IBIAS went to 5 V through the bench's 1 Mohm and i3 overshot for about 200 ns. The benches ramp the reference with VDD.
 
+Margins and matching
+--------------------
+
+The notes in this section come from ``signoff sim`` of the sparam, noise and pulse benches, one corner at a time on the schematic, with the bottom plates of Cin and Cout in the wiring estimates of RFIN and RFOUT. Figures at slow_hot are the noise figure's worst point of the band, which is 6.1 GHz in every case below.
+
+Spread of the stage currents
+   Over 30 mismatch samples at tt the first cut gave a sigma of 8.9% on Ic1 and 8.7% on Ic2. The kit draws one area factor per npn13G2 instance, with a sigma of 10% whatever its Nx, so Q1 as two instances of Nx = 8 could not average it. Q1 is now 16 instances of Nx = 1 with eight reference instances of Nx = 1 among them at the same current density (i1 of 362.5 uA, a ratio of 1 to 2). Q2 is four instances with two references (i2 of 500 uA), and Re2 was raised from 34 to 50 ohm, so its 50 mV of DC drop reduces the effect of the area spread on Ic2 to about a third. With these, sigma over mean is 2.7% for Ic1 and 2.4% for Ic2 over 30 samples at tt (rows bias_q1_mismatch and bias_q2_mismatch).
+
+Noise figure margin at slow_hot
+   The first cut gave 5.34 dB at slow_hot, and the target before drawing is 5.0 dB. Each attempt is listed with its result at slow_hot.
+
+   #. Q1 as 16 instances of Nx = 1 in place of two of Nx = 8 gave 5.34 dB, so the change for matching costs no noise.
+   #. Q2 as eight instances of Nx = 1 cut its rb and its share from 0.27 to 0.22, but the noise figure stayed at 5.35 dB and the ripple of S21 rose from 2.33 to 2.87 dB. A probe of the admittance of n1 showed 131 fF, of which 57 fF is Q1 and 55 fF is the input of Q2 through Cc1, so the pole of R1 with n1 sits near 3 GHz and a larger Q2 lowers it further. Adding the bottom plate of Cin (31.5 fF) to RFIN and that of Cout (17.2 fF) to RFOUT then gave 5.39 dB. Q2 went back to four emitters in the last attempt.
+   #. Ic1 was raised from 0.6 to 0.73 mA with R1 lowered from 500 to 420 ohm, which keeps the DC drop near 0.31 V and Vcb of Q1 at -0.14 V at slow_cold. The collector-noise share of Q1 falls as 1 / (2 gm Rs), while the share of R1 stays near its minimum. The noise figure fell to 5.07 dB and the ripple to 2.47 dB. S11 at fast_cold rose from -14.5 to -11.5 dB, because 1/gm is now 30 ohm there.
+   #. Rb2 raised from 5 to 10 kohm gave 5.04 dB. A smaller Ce2 flattens the band but costs noise (5.11 dB with 30 um sides, 5.21 dB with 26 um), and a larger one does the reverse. L1 from 1.5 to 6 nH gave 0.06 dB, little because the input of Q2 and not the R1 branch dominates the admittance of n1. LE of 8 nH lowered Ic1 by 9%, because its DC resistance is no longer copied in the emitter of Qr1.
+   #. With Q2 as four instances, Re2 of 50 ohm, Ce2 of 38 um sides and L1 of 6 nH, the noise figure is 4.98 dB at slow_hot, the ripple 2.40 dB, and mean plus three sigma over 30 samples at slow_hot 5.15 dB.
+
+Slow start of the bias
+   The pulse bench took the supply current at 300 to 400 ns, while at tt it still rose until about 480 ns. The PMOS mirror's gate carried about 35 pF of 2 um gates and was charged through the diode's 50 uA, and the NMOS cascodes put about 8 pF of 2 um gates on IBIAS. The PMOS devices now have 1 um gates, the cascodes 0.5 um gates, and each leg unit of the NMOS mirror is two input fingers, so the PMOS diode runs at 100 uA. The supply current then settles to 1% of its final value 109 ns after the ramp at tt, 135 ns at slow_cold and 92 ns at fast_cold. Note that the larger i1 and i2 took the PMOS widths back up, so the gate still carries about 16 pF.
+
 Simulation
 ----------
 
