@@ -14,7 +14,8 @@ vport2 rfout 0 dc 0 ac 0 portnum 2 z0=50
 
 .control
 op
-let antenna_ic1_ma = 1e3*(@q.xdut.xcore.xin.xq1a.qnpn13g2[ic] + @q.xdut.xcore.xin.xq1b.qnpn13g2[ic])
+* collector current of q1 from l1, which carries nothing else at dc and keeps its name after extraction
+let antenna_ic1_ma = 1e3*i(l.xdut.xl1.lcoil)
 print antenna_ic1_ma
 
 sp lin 61 3.1g 6.1g

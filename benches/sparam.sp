@@ -13,9 +13,10 @@ vport2 rfout 0 dc 0 ac 0 portnum 2 z0=50
 
 .control
 op
-let ic1_ma = 1e3*(@q.xdut.xcore.xin.xq1a.qnpn13g2[ic] + @q.xdut.xcore.xin.xq1b.qnpn13g2[ic])
-let ic2_ma = 1e3*@q.xdut.xcore.xgain.xq2.qnpn13g2[ic]
-let ic3_ma = 1e3*(@q.xdut.xcore.xout.xq3a.qnpn13g2[ic] + @q.xdut.xcore.xout.xq3b.qnpn13g2[ic] + @q.xdut.xcore.xout.xq3c.qnpn13g2[ic] + @q.xdut.xcore.xout.xq3d.qnpn13g2[ic])
+* collector currents from l1, lp and lc, which carry nothing else at dc and keep their names after extraction
+let ic1_ma = 1e3*i(l.xdut.xl1.lcoil)
+let ic2_ma = 1e3*i(l.xdut.xlp.lcoil)
+let ic3_ma = 1e3*i(l.xdut.xlc.lcoil)
 print ic1_ma ic2_ma ic3_ma
 
 * band, 50 MHz steps, index 30 is 4.6 GHz

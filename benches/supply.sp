@@ -14,17 +14,17 @@ rload rfout 0 50
 
 .control
 op
-let ic1_ma = 1e3*(@q.xdut.xcore.xin.xq1a.qnpn13g2[ic] + @q.xdut.xcore.xin.xq1b.qnpn13g2[ic])
-let ic2_ma = 1e3*@q.xdut.xcore.xgain.xq2.qnpn13g2[ic]
-let ic3_ma = 1e3*(@q.xdut.xcore.xout.xq3a.qnpn13g2[ic] + @q.xdut.xcore.xout.xq3b.qnpn13g2[ic] + @q.xdut.xcore.xout.xq3c.qnpn13g2[ic] + @q.xdut.xcore.xout.xq3d.qnpn13g2[ic])
+* collector currents from l1, lp and lc, which carry nothing else at dc and keep their names after extraction
+let ic1_ma = 1e3*i(l.xdut.xl1.lcoil)
+let ic2_ma = 1e3*i(l.xdut.xlp.lcoil)
+let ic3_ma = 1e3*i(l.xdut.xlc.lcoil)
 print ic1_ma ic2_ma ic3_ma
 
 ac dec 20 1meg 100meg
 let psr_max_db = vecmax(db(v(rfout)))
 let ripple_n1_db = vecmax(db(v(xdut.n1)))
 let ripple_n2_db = vecmax(db(v(xdut.n2)))
-let ripple_q3_base_db = vecmax(db(v(xdut.xcore.xout.base)))
 let ripple_c3_db = vecmax(db(v(xdut.c3)))
-print psr_max_db ripple_n1_db ripple_n2_db ripple_q3_base_db ripple_c3_db
+print psr_max_db ripple_n1_db ripple_n2_db ripple_c3_db
 .endc
 .end

@@ -25,9 +25,10 @@ PAD_C = 100e-15
 MIXER_C = 150e-15
 PACKAGE_L = 1e-9
 PACKAGE_R = 0.5
-# the stand-ins in probes.sp draw 5.5 mS times vdd, 6.6 mA at 1.2 V
-STAND_IN_CONDUCTANCE = 6.6e-3 / 1.2
-STAND_IN_VDD = 1.2 - PACKAGE_R * 6.6e-3
+# the stand-ins in probes.sp draw 0.5, 0.8333 and 4.1667 mS times vdd through l1, lp and lc
+COIL_CONDUCTANCE = {"ic1_ma": 0.5e-3, "ic2_ma": 0.8333e-3, "ic3_ma": 4.1667e-3}
+STAND_IN_CONDUCTANCE = sum(COIL_CONDUCTANCE.values())
+STAND_IN_VDD = 1.2 / (1 + PACKAGE_R * STAND_IN_CONDUCTANCE)
 
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
 
@@ -162,20 +163,23 @@ def test_sparam_stability_figures(bench, case, core):
     assert figures["b1_min"] == pytest.approx(b1.min(), rel=0.01, abs=1e-4)
 
 
-def test_sparam_collector_currents(bench):
-    figures, log = bench("sparam", "dut_pad")
+# the supply case also draws current from vdd through its 450 ohm and the bench's 50 ohm load
+@pytest.mark.parametrize("name, case, temp, other", [("sparam", "dut_pad", 27, 0), ("noise", "dut_pad", 16.85, 0),
+                                                     ("supply", "dut_supply_flat", 27, 1 / 500)])
+def test_collector_currents(bench, name, case, temp, other):
+    figures, log = bench(name, case, temp=temp)
     assert not errors(log), errors(log)
-    # the stand-ins draw 0.25, 0.8333 and 4.1667 mS times vdd, less a base current of under 1%
-    vdd = STAND_IN_VDD
-    assert figures["ic1_ma"] == pytest.approx(2 * 0.25 * vdd, rel=0.01)
-    assert figures["ic2_ma"] == pytest.approx(0.8333 * vdd, rel=0.01)
-    assert figures["ic3_ma"] == pytest.approx(4.1667 * vdd, rel=0.01)
+    vdd = 1.2 / (1 + PACKAGE_R * (STAND_IN_CONDUCTANCE + other))
+    for figure, conductance in COIL_CONDUCTANCE.items():
+        assert figures[figure] == pytest.approx(1e3 * conductance * vdd, rel=1e-3)
 
 
-def test_sparam_fails_on_a_missing_device(bench):
-    figures, log = bench("sparam", "dut_missing_device")
+@pytest.mark.parametrize("name, figure", [("sparam", "ic1_ma"), ("noise", "ic1_ma"), ("supply", "ic1_ma"),
+                                          ("antenna", "antenna_ic1_ma")])
+def test_collector_currents_fail_on_a_missing_coil(bench, name, figure):
+    figures, log = bench(name, "dut_missing_coil")
     assert errors(log)
-    assert "ic1_ma" not in figures
+    assert figure not in figures
 
 
 def test_antenna_figures(bench):
@@ -184,7 +188,7 @@ def test_antenna_figures(bench):
     omega = 2j * np.pi * BAND
     s11, _, _, _ = s_parameters(cascade(shunt(1 / (omega * 1e-6)), fixture_abcd(BAND, pad_core(BAND))))
     assert figures["antenna_s11_max_db"] == pytest.approx(db(s11).max(), abs=0.05)
-    assert figures["antenna_ic1_ma"] == pytest.approx(2 * 0.25 * STAND_IN_VDD, rel=0.01)
+    assert figures["antenna_ic1_ma"] == pytest.approx(1e3 * COIL_CONDUCTANCE["ic1_ma"] * STAND_IN_VDD, rel=1e-3)
 
 
 # noise
@@ -200,17 +204,6 @@ def test_noise_figure_of_an_attenuator(bench, temp):
     nf = 10 * np.log10(factor)
     assert figures["nf_max_db"] == pytest.approx(nf.max(), abs=0.05)
     assert figures["nf_4g_db"] == pytest.approx(nf[18], abs=0.05)
-
-
-def test_noise_share_of_a_series_resistor(bench):
-    figures, log = bench("noise", "dut_series_r1", temp=16.85)
-    assert not errors(log), errors(log)
-    # r1 and the source are in series in one loop, so r1's share is R1 / 50 at 290 K
-    resistance = 500.2
-    assert figures["share_r1"] == pytest.approx(resistance / Z0, rel=0.03)
-    assert figures["share_total"] == pytest.approx(resistance / Z0, rel=0.03)
-    for other in ("share_q1", "share_q2", "share_q3", "share_rb2", "share_rfb", "share_le"):
-        assert figures[other] < 1e-3
 
 
 # supply

@@ -1,8 +1,10 @@
 * a memoryless cubic from a 50 ohm input: v(rfout) = 10 v(rfin) + 1333 v(rfin)^3
 .include probes.sp
 .subckt hohband rfin rfout vdd vss ibias trim2 trim1 trim0
-xcore vss vss vdd vss probe_core
-xle vss vss vss hohband_coil l=1n
+xl1 vdd coil1 vss hohband_coil l=1.5n
+xlp vdd coil2 vss hohband_coil l=3n
+xlc vdd coil3 vss hohband_coil l=5n
+xloads coil1 coil2 coil3 vdd vss collector_loads
 rbias ibias vss 10k
 rin rfin vss 50
 * the cube is written as a product because ngspice takes x^3 of a negative x as |x|^3

@@ -1,8 +1,10 @@
 * 6 dB pi attenuator for 50 ohm between rfin and rfout
 .include probes.sp
 .subckt hohband rfin rfout vdd vss ibias trim2 trim1 trim0
-xcore vss vss vdd vss probe_core
-xle vss vss vss hohband_coil l=1n
+xl1 vdd coil1 vss hohband_coil l=1.5n
+xlp vdd coil2 vss hohband_coil l=3n
+xlc vdd coil3 vss hohband_coil l=5n
+xloads coil1 coil2 coil3 vdd vss collector_loads
 rbias ibias vss 10k
 rshunt1 rfin vss 150.48
 rseries rfin rfout 37.352

@@ -1,8 +1,10 @@
 * vdd reaches rfout through 450 ohm with 100 pF on rfout, so the ripple falls toward 100 MHz
 .include probes.sp
 .subckt hohband rfin rfout vdd vss ibias trim2 trim1 trim0
-xcore vss vss vdd vss probe_core
-xle vss vss vss hohband_coil l=1n
+xl1 vdd coil1 vss hohband_coil l=1.5n
+xlp vdd coil2 vss hohband_coil l=3n
+xlc vdd coil3 vss hohband_coil l=5n
+xloads coil1 coil2 coil3 vdd vss collector_loads
 rbias ibias vss 10k
 rfin rfin vss 50
 rcouple vdd rfout 450
