@@ -5,7 +5,7 @@ VENV := build/venv
 SYSTEM_PYTHON := $(firstword $(wildcard /usr/bin/python3) python3)
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all typical test unit signoff pending
+.PHONY: all typical test unit signoff pending noise-shares
 
 all: typical
 
@@ -34,3 +34,7 @@ signoff:
 pending:
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
+
+# shares of the noise factor by device group, on the schematic
+noise-shares:
+	$(SIGNOFF) sim -j 2 sweeps/schematic.toml noise_shares --corner tt,slow_hot --schematic

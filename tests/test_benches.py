@@ -2,12 +2,14 @@
 
 Each test runs a bench deck as it is, with the fixture's amplifier replaced by a case from
 tests/cases whose answer follows from circuit theory, and compares the printed figures with
-that answer computed here.
+that answer computed here. The grouping of the noise shares is also tested on its own, on a
+list of noise vectors written by hand.
 """
 import math
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -204,6 +206,47 @@ def test_noise_figure_of_an_attenuator(bench, temp):
     nf = 10 * np.log10(factor)
     assert figures["nf_max_db"] == pytest.approx(nf.max(), abs=0.05)
     assert figures["nf_4g_db"] == pytest.approx(nf[18], abs=0.05)
+
+
+def run_noise_shares(path):
+    result = subprocess.run([sys.executable, str(ROOT / "sweeps" / "noise_shares.py"), str(path)],
+                            capture_output=True, text=True, timeout=60)
+    shares = {}
+    for line in result.stdout.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            shares[match.group(1)] = float(match.group(2))
+    return result.returncode, shares, result.stdout + result.stderr
+
+
+def test_noise_shares_of_known_totals():
+    code, shares, output = run_noise_shares(CASES / "noise_totals.txt")
+    assert code == 0, output
+    # powers against the source's 1e-8 V^2, with r1, rb2 and the others in r3_cmc from their thermal parts
+    expected = {"q1": 0.73, "r1": 0.44, "le": 0.04, "q2": 0.09, "rb2": 0.06, "re2": 0.01, "r2": 0.01, "q3": 0.02,
+                "rfb": 0.04, "rb3": 0.01, "out_re3": 0.02, "l1": 0.0025, "rest": 0.0005, "total": 1.473}
+    assert shares == pytest.approx({f"share_{group}": share for group, share in expected.items()}, rel=1e-3)
+
+
+@pytest.mark.parametrize("name", ["noise_totals_cut.txt", "no_such_file.txt"])
+def test_noise_shares_fail_on_a_bad_input(name):
+    code, shares, output = run_noise_shares(CASES / name)
+    assert code != 0
+    assert "error" in output
+    assert not shares
+
+
+def test_noise_share_of_a_series_resistor(tmp_path):
+    figures, log = run_bench(tmp_path, "noise_shares", "dut_series_r1", temp=16.85)
+    assert not errors(log), errors(log)
+    code, shares, output = run_noise_shares(tmp_path / "noise_totals.txt")
+    assert code == 0, output
+    # r1 and the source are in series in one loop, so r1's share is R1 / 50 at 290 K
+    resistance = 500.2
+    assert shares["share_r1"] == pytest.approx(resistance / Z0, rel=0.03)
+    assert shares["share_total"] == pytest.approx(resistance / Z0, rel=0.03)
+    for other in ("share_q1", "share_q2", "share_q3", "share_rb2", "share_rfb", "share_le"):
+        assert shares[other] < 1e-3
 
 
 # supply
