@@ -10,30 +10,45 @@ vtrim1 trimsrc1 0 pwl(0 0 100n {vdd*(floor(trim/2)-2*floor(trim/4))})
 vtrim0 trimsrc0 0 pwl(0 0 100n {vdd*(trim-2*floor(trim/2))})
 
 * gaussian pulse at 4.6 GHz, 3 GHz wide at -10 dB as uwb bandwidth is defined (sigma 161 ps),
-* 1 mV incident peak at 450 ns
-bsrc src 0 v = 2m*exp(-0.5*((time-450n)/161p)^2)*cos(2*pi*4.6g*(time-450n))
+* 1 mV incident peak at 750 ns
+bsrc src 0 v = 2m*exp(-0.5*((time-750n)/161p)^2)*cos(2*pi*4.6g*(time-750n))
 rsrc src rfin 50
 rload rfout 0 50
 
-.tran 10p 470n 0 10p
+.tran 10p 770n 0 10p
 
 .control
 run
 let isup = -i(vsup)
 let absout = abs(v(rfout))
-meas tran isup_final avg isup from=300n to=400n
-meas tran vpin avg v(vdd) from=300n to=400n
+
+* final current and power
+* The final window sits well after the bias has settled at every corner. The run stops if the
+* current strays by a quarter of the 1% band inside it, because the final value would then be off.
+meas tran isup_final avg isup from=600n to=700n
+meas tran vpin avg v(vdd) from=600n to=700n
 let pref = v(ibias)*i(viref)
-meas tran pibias avg pref from=300n to=400n
-meas tran quiet_peak max absout from=300n to=440n
-meas tran pulse_peak max absout from=440n to=470n
-
-* settled once the supply current stays within 1% of its final value
-let settle_error = abs(isup - isup_final)/isup_final
-meas tran settle_time when settle_error=0.01 fall=last from=100n to=400n
-let settle_ns = settle_time*1e9 - 100
-
+meas tran pibias avg pref from=600n to=700n
 let power_mw = 1e3*(isup_final*vpin + pibias)
+let deviation = abs(isup - isup_final)/isup_final
+meas tran final_deviation max deviation from=600n to=700n
+if final_deviation >= 0.0025
+  echo error: the supply current is not settled from 600 to 700 ns
+  quit 1
+end
+
+* settling, from the last time the supply current leaves 1% of its final value
+* a current that settles within the ramp counts as 0
+meas tran settle_time when deviation=0.01 cross=last from=0 to=700n
+let settle_ns = 1e9*(settle_time - 100n)
+if settle_ns < 0
+  let settle_ns = 0
+end
+
+* quiet from the settling time up to the pulse
+let quiet_start = 100n + 1e-9*settle_ns
+meas tran quiet_peak max absout from=$&quiet_start to=740n
+meas tran pulse_peak max absout from=740n to=770n
 let quiet_db = db(quiet_peak/pulse_peak)
 let gain_db = db(pulse_peak/1m)
 print gain_db power_mw quiet_db settle_ns

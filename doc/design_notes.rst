@@ -31,7 +31,7 @@ Headroom of the PMOS outputs
    With a plain PMOS diode its drain sat near 0.5 V while the outputs had 0.19 V of headroom at slow_cold, which gave -3.5 to -4.6%. A 3.2 kohm rppd in the diode moves its drain to about 0.3 V, the middle of the outputs' range. A series PMOS in the diode could not do the same in weak inversion without a width hundreds of times larger.
 
 Power-up settling
-   In ``signoff run`` the pulse bench shows the supply current settling to 1% in 234 to 261 ns after the 100 ns supply ramp. The PMOS mirror's gate node carries about 35 pF and is charged from 50 uA. In the mirror's own testbench, when the reference current was applied before VDD rose, IBIAS went to 5 V through the bench's 1 Mohm and i3 overshot for about 200 ns. The benches ramp the reference with VDD.
+   In ``signoff run`` the pulse bench shows the supply current settling to 1% in 234 to 261 ns after the 100 ns supply ramp. The PMOS mirror's gate node carries about 35 pF and is charged from 50 uA. In the mirror's own testbench, when the reference current was applied before VDD rose, IBIAS went to 5 V through the bench's 1 Mohm and i3 overshot for about 200 ns. The benches ramp the reference with VDD. Those settling times were measured against the supply current from 300 to 400 ns, before the bias had settled (6.40 mA at tt against 7.32 mA after 700 ns), and the pulse bench now takes the final current from 600 to 700 ns, which gives 342 to 408 ns.
 
 Simulation
 ----------

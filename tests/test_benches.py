@@ -284,13 +284,13 @@ def test_pulse_figures(bench):
     figures, log = bench("pulse", "dut_gain")
     assert not errors(log), errors(log)
 
-    time = np.arange(0, 470e-9, 0.25e-12)
-    source = 2e-3 * np.exp(-0.5 * ((time - 450e-9) / 161e-12) ** 2) * np.cos(2 * np.pi * 4.6e9 * (time - 450e-9))
+    time = np.arange(700e-9, 770e-9, 0.25e-12)
+    source = 2e-3 * np.exp(-0.5 * ((time - 750e-9) / 161e-12) ** 2) * np.cos(2 * np.pi * 4.6e9 * (time - 750e-9))
     frequency = np.fft.rfftfreq(time.size, time[1] - time[0])
     input_impedance = 1 / (1 / Z0 + 2j * np.pi * frequency * PAD_C)
     rfin = np.fft.irfft(np.fft.rfft(source) * input_impedance / (Z0 + input_impedance), time.size)
     out = 10 * rfin - 0.3e-3 * np.sin(2 * np.pi * 1e9 * time)
-    window = (time >= 440e-9) & (time <= 470e-9)
+    window = (time >= 740e-9) & (time <= 770e-9)
     pulse_peak = np.abs(out[window]).max()
     assert figures["gain_db"] == pytest.approx(20 * math.log10(pulse_peak / 1e-3), abs=0.15)
     assert figures["quiet_db"] == pytest.approx(20 * math.log10(0.3e-3 / pulse_peak), abs=0.15)
@@ -309,6 +309,19 @@ def test_pulse_figures(bench):
     pin = 1.2 - PACKAGE_R * supply
     bias = 50e-6 * (1 / (1 / 10e3 + 1 / 1e6))
     assert figures["power_mw"] == pytest.approx(1e3 * (supply * pin + 50e-6 * bias), rel=0.005)
+
+
+def test_pulse_settled_within_the_ramp(bench):
+    figures, log = bench("pulse", "dut_settled")
+    assert not errors(log), errors(log)
+    # the supply current follows vdd, so it is within 1% from 99 ns on
+    assert figures["settle_ns"] == 0
+
+
+def test_pulse_stops_while_the_supply_current_moves(bench):
+    figures, log = bench("pulse", "dut_unsettled")
+    assert errors(log)
+    assert not figures.keys() & {"gain_db", "power_mw", "quiet_db", "settle_ns"}
 
 
 # two tones
