@@ -30,12 +30,12 @@ Every figure below comes from `signoff run signoff/hohband.toml` (the run that `
 | stability_k | above 1 | 76.8 | 42.7 (fast_cold) | met, schematic |
 | stability_b1 | above 0 | 0.0123 | 0.0086 (fast_cold) | met, schematic |
 | supply_ripple | -15 dB or less | -20.43 dB | -19.03 dB (slow_cold) | met, schematic |
-| stability_quiet | -30 dB or less | -48.44 dB | -39.57 dB (slow_cold) | met, schematic |
-| power | 14 mW or less, tt | 7.68 mW | | met, schematic |
+| stability_quiet | -30 dB or less | -74.70 dB | -70.20 dB (slow_hot) | met, schematic |
+| power | 14 mW or less, tt | 8.78 mW | | met, schematic |
 | noise_figure_4g (stretch) | 4.5 dB or less, tt | 3.93 dB | | met, schematic |
 | iip3 (stretch) | -10 dBm or more, tt | -21.59 dBm | | missed, schematic, pending |
-| function_typical | 12 dB or more, tt | 19.91 dB | | met, schematic |
-| function | 12 dB or more | 19.91 dB | 17.05 dB (slow_hot) | met, schematic |
+| function_typical | 12 dB or more, tt | 20.07 dB | | met, schematic |
+| function | 12 dB or more | 20.07 dB | 17.38 dB (slow_hot) | met, schematic |
 | s11_mismatch | -8 dB or less | | -15.86 dB (tt sample 22) | met, schematic |
 | s21_min_mismatch | 12 dB or more | | 18.19 dB (tt sample 13) | met, schematic |
 | model_agreement | 1 dB or less | | | pending, no model yet |
@@ -49,18 +49,22 @@ Nothing is signed off until the layout, the extraction and the model exist. The 
 The tools come with the machine image: ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT` and `signoff`. `.ci/run` installs the Debian packages that the project uses (make, python3, python3-venv, rsync, git) and then calls `make test`, which makes a Python venv with numpy and pytest for the tests of the benches' own measurements.
 
 ```
-make          # the whole amplifier at the typical corner, one table per bench
-make test     # known-answer tests of the benches, signoff run on every row and corner, the open items
+make               # the whole amplifier at the typical corner, one table per bench
+make test          # known-answer tests of the benches, signoff run on every row and corner, the open items
+make noise-shares  # the shares of the noise factor by device group, on the schematic at tt and slow_hot
 ```
 
-`signoff` is the project's sign-off tool and is needed to run either command. It simulates every bench at every corner and over mismatch, and holds each figure to its limit. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, and `SIGNOFF FAIL` or `SIGNOFF ERROR` fails the build.
+`signoff` is the project's sign-off tool and is needed to run these commands. It simulates every bench at every corner and over mismatch, and holds each figure to its limit. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, and `SIGNOFF FAIL` or `SIGNOFF ERROR` fails the build.
+
+The benches name no device or node inside hohband_core, so they run unchanged on its extracted netlist. Each collector current is read from the DC current of the coil that feeds its stage (L1 for Q1, LP for Q2, LC for Q3), and only the core's ports are probed. The shares of the noise factor by device need the schematic's instance names, so they are not a bench of the sign-off. `make noise-shares` runs them on the schematic and groups the devices by block and instance name, so Q1 is the sum of all its instances.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | cells | one hand-written SPICE subcircuit per block: the leaves hohband_input, hohband_gain, hohband_output, hohband_bias and hohband_decap, the coil model hohband_coil, the core hohband_core and the top level hohband |
-| benches | plain ngspice testbenches (sparam, noise, supply, pulse, iip3, antenna) around a shared fixture of package, reference, trim pins, pad and mixer load |
+| benches | plain ngspice testbenches (sparam, noise, supply, pulse, iip3, antenna) around a shared fixture of package, reference, trim pins, pad and mixer load, and the noise-shares deck |
+| sweeps | the configuration of the runs that make targets take on the schematic, outside the sign-off, and the grouping script of the noise shares |
 | signoff | the sign-off configuration, the locked limits (copied unchanged) and the pending list |
-| tests | known-answer tests of the figures that the benches compute, run on the benches as they are with simple circuits from tests/cases in place of the amplifier |
+| tests | known-answer tests of the figures that the benches compute, run on the benches as they are with simple circuits from tests/cases in place of the amplifier, and of the grouping of the noise shares |
 | doc | design notes and the design review table |
