@@ -8,7 +8,7 @@ PYTHON := $(VENV)/bin/python
 KLAYOUT ?= klayout
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all typical test unit signoff pending layout
+.PHONY: all typical test unit signoff pending layout noise-shares
 
 all: typical
 
@@ -41,3 +41,7 @@ pending:
 # the drawn core, and each drawn block alone for its own checks
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/hohband_core.py
+
+# shares of the noise factor by device group, on the schematic
+noise-shares:
+	$(SIGNOFF) sim -j 2 sweeps/schematic.toml noise_shares --corner tt,slow_hot --schematic

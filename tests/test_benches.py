@@ -2,12 +2,14 @@
 
 Each test runs a bench deck as it is, with the fixture's amplifier replaced by a case from
 tests/cases whose answer follows from circuit theory, and compares the printed figures with
-that answer computed here.
+that answer computed here. The grouping of the noise shares is also tested on its own, on a
+list of noise vectors written by hand.
 """
 import math
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -25,9 +27,10 @@ PAD_C = 100e-15
 MIXER_C = 150e-15
 PACKAGE_L = 1e-9
 PACKAGE_R = 0.5
-# the stand-ins in probes.sp draw 5.5 mS times vdd, 6.6 mA at 1.2 V
-STAND_IN_CONDUCTANCE = 6.6e-3 / 1.2
-STAND_IN_VDD = 1.2 - PACKAGE_R * 6.6e-3
+# the stand-ins in probes.sp draw 0.5, 0.8333 and 4.1667 mS times vdd through l1, lp and lc
+COIL_CONDUCTANCE = {"ic1_ma": 0.5e-3, "ic2_ma": 0.8333e-3, "ic3_ma": 4.1667e-3}
+STAND_IN_CONDUCTANCE = sum(COIL_CONDUCTANCE.values())
+STAND_IN_VDD = 1.2 / (1 + PACKAGE_R * STAND_IN_CONDUCTANCE)
 
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
 
@@ -162,20 +165,23 @@ def test_sparam_stability_figures(bench, case, core):
     assert figures["b1_min"] == pytest.approx(b1.min(), rel=0.01, abs=1e-4)
 
 
-def test_sparam_collector_currents(bench):
-    figures, log = bench("sparam", "dut_pad")
+# the supply case also draws current from vdd through its 450 ohm and the bench's 50 ohm load
+@pytest.mark.parametrize("name, case, temp, other", [("sparam", "dut_pad", 27, 0), ("noise", "dut_pad", 16.85, 0),
+                                                     ("supply", "dut_supply_flat", 27, 1 / 500)])
+def test_collector_currents(bench, name, case, temp, other):
+    figures, log = bench(name, case, temp=temp)
     assert not errors(log), errors(log)
-    # the stand-ins draw 0.25, 0.8333 and 4.1667 mS times vdd, less a base current of under 1%
-    vdd = STAND_IN_VDD
-    assert figures["ic1_ma"] == pytest.approx(2 * 0.25 * vdd, rel=0.01)
-    assert figures["ic2_ma"] == pytest.approx(0.8333 * vdd, rel=0.01)
-    assert figures["ic3_ma"] == pytest.approx(4.1667 * vdd, rel=0.01)
+    vdd = 1.2 / (1 + PACKAGE_R * (STAND_IN_CONDUCTANCE + other))
+    for figure, conductance in COIL_CONDUCTANCE.items():
+        assert figures[figure] == pytest.approx(1e3 * conductance * vdd, rel=1e-3)
 
 
-def test_sparam_fails_on_a_missing_device(bench):
-    figures, log = bench("sparam", "dut_missing_device")
+@pytest.mark.parametrize("name, figure", [("sparam", "ic1_ma"), ("noise", "ic1_ma"), ("supply", "ic1_ma"),
+                                          ("antenna", "antenna_ic1_ma")])
+def test_collector_currents_fail_on_a_missing_coil(bench, name, figure):
+    figures, log = bench(name, "dut_missing_coil")
     assert errors(log)
-    assert "ic1_ma" not in figures
+    assert figure not in figures
 
 
 def test_antenna_figures(bench):
@@ -184,7 +190,7 @@ def test_antenna_figures(bench):
     omega = 2j * np.pi * BAND
     s11, _, _, _ = s_parameters(cascade(shunt(1 / (omega * 1e-6)), fixture_abcd(BAND, pad_core(BAND))))
     assert figures["antenna_s11_max_db"] == pytest.approx(db(s11).max(), abs=0.05)
-    assert figures["antenna_ic1_ma"] == pytest.approx(2 * 0.25 * STAND_IN_VDD, rel=0.01)
+    assert figures["antenna_ic1_ma"] == pytest.approx(1e3 * COIL_CONDUCTANCE["ic1_ma"] * STAND_IN_VDD, rel=1e-3)
 
 
 # noise
@@ -202,15 +208,45 @@ def test_noise_figure_of_an_attenuator(bench, temp):
     assert figures["nf_4g_db"] == pytest.approx(nf[18], abs=0.05)
 
 
-def test_noise_share_of_a_series_resistor(bench):
-    figures, log = bench("noise", "dut_series_r1", temp=16.85)
+def run_noise_shares(path):
+    result = subprocess.run([sys.executable, str(ROOT / "sweeps" / "noise_shares.py"), str(path)],
+                            capture_output=True, text=True, timeout=60)
+    shares = {}
+    for line in result.stdout.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            shares[match.group(1)] = float(match.group(2))
+    return result.returncode, shares, result.stdout + result.stderr
+
+
+def test_noise_shares_of_known_totals():
+    code, shares, output = run_noise_shares(CASES / "noise_totals.txt")
+    assert code == 0, output
+    # powers against the source's 1e-8 V^2, with r1, rb2 and the others in r3_cmc from their thermal parts
+    expected = {"q1": 0.73, "r1": 0.44, "le": 0.04, "q2": 0.09, "rb2": 0.06, "re2": 0.01, "r2": 0.01, "q3": 0.02,
+                "rfb": 0.04, "rb3": 0.01, "out_re3": 0.02, "l1": 0.0025, "rest": 0.0005, "total": 1.473}
+    assert shares == pytest.approx({f"share_{group}": share for group, share in expected.items()}, rel=1e-3)
+
+
+@pytest.mark.parametrize("name", ["noise_totals_cut.txt", "no_such_file.txt"])
+def test_noise_shares_fail_on_a_bad_input(name):
+    code, shares, output = run_noise_shares(CASES / name)
+    assert code != 0
+    assert "error" in output
+    assert not shares
+
+
+def test_noise_share_of_a_series_resistor(tmp_path):
+    figures, log = run_bench(tmp_path, "noise_shares", "dut_series_r1", temp=16.85)
     assert not errors(log), errors(log)
+    code, shares, output = run_noise_shares(tmp_path / "noise_totals.txt")
+    assert code == 0, output
     # r1 and the source are in series in one loop, so r1's share is R1 / 50 at 290 K
     resistance = 500.2
-    assert figures["share_r1"] == pytest.approx(resistance / Z0, rel=0.03)
-    assert figures["share_total"] == pytest.approx(resistance / Z0, rel=0.03)
+    assert shares["share_r1"] == pytest.approx(resistance / Z0, rel=0.03)
+    assert shares["share_total"] == pytest.approx(resistance / Z0, rel=0.03)
     for other in ("share_q1", "share_q2", "share_q3", "share_rb2", "share_rfb", "share_le"):
-        assert figures[other] < 1e-3
+        assert shares[other] < 1e-3
 
 
 # supply
@@ -248,13 +284,13 @@ def test_pulse_figures(bench):
     figures, log = bench("pulse", "dut_gain")
     assert not errors(log), errors(log)
 
-    time = np.arange(0, 470e-9, 0.25e-12)
-    source = 2e-3 * np.exp(-0.5 * ((time - 450e-9) / 161e-12) ** 2) * np.cos(2 * np.pi * 4.6e9 * (time - 450e-9))
+    time = np.arange(700e-9, 770e-9, 0.25e-12)
+    source = 2e-3 * np.exp(-0.5 * ((time - 750e-9) / 161e-12) ** 2) * np.cos(2 * np.pi * 4.6e9 * (time - 750e-9))
     frequency = np.fft.rfftfreq(time.size, time[1] - time[0])
     input_impedance = 1 / (1 / Z0 + 2j * np.pi * frequency * PAD_C)
     rfin = np.fft.irfft(np.fft.rfft(source) * input_impedance / (Z0 + input_impedance), time.size)
     out = 10 * rfin - 0.3e-3 * np.sin(2 * np.pi * 1e9 * time)
-    window = (time >= 440e-9) & (time <= 470e-9)
+    window = (time >= 740e-9) & (time <= 770e-9)
     pulse_peak = np.abs(out[window]).max()
     assert figures["gain_db"] == pytest.approx(20 * math.log10(pulse_peak / 1e-3), abs=0.15)
     assert figures["quiet_db"] == pytest.approx(20 * math.log10(0.3e-3 / pulse_peak), abs=0.15)
@@ -273,6 +309,19 @@ def test_pulse_figures(bench):
     pin = 1.2 - PACKAGE_R * supply
     bias = 50e-6 * (1 / (1 / 10e3 + 1 / 1e6))
     assert figures["power_mw"] == pytest.approx(1e3 * (supply * pin + 50e-6 * bias), rel=0.005)
+
+
+def test_pulse_settled_within_the_ramp(bench):
+    figures, log = bench("pulse", "dut_settled")
+    assert not errors(log), errors(log)
+    # the supply current follows vdd, so it is within 1% from 99 ns on
+    assert figures["settle_ns"] == 0
+
+
+def test_pulse_stops_while_the_supply_current_moves(bench):
+    figures, log = bench("pulse", "dut_unsettled")
+    assert errors(log)
+    assert not figures.keys() & {"gain_db", "power_mw", "quiet_db", "settle_ns"}
 
 
 # two tones
