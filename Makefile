@@ -5,7 +5,7 @@ VENV := build/venv
 SYSTEM_PYTHON := $(firstword $(wildcard /usr/bin/python3) python3)
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all typical test unit signoff pending
+.PHONY: all typical test unit signoff pending kit-rules
 
 all: typical
 
@@ -34,3 +34,7 @@ signoff:
 pending:
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
+
+# LU.b and the wide-metal spacing, measured by the project on the drawn core
+kit-rules: $(PYTHON)
+	$(PYTHON) layout/kit_rules.py build/gds/hohband_core.gds hohband_core
