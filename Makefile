@@ -4,8 +4,9 @@ BENCHES := sparam noise supply pulse iip3 antenna
 VENV := build/venv
 SYSTEM_PYTHON := $(firstword $(wildcard /usr/bin/python3) python3)
 PYTHON := $(VENV)/bin/python
+CROSSINGS := slow_cold_hivdd fast_hot_lovdd slow_fastrc_hot slow_fastrc_cold fast_slowrc_hot fast_slowrc_cold
 
-.PHONY: all typical test unit signoff pending kit-rules
+.PHONY: all typical test unit signoff pending kit-rules crossings
 
 all: typical
 
@@ -38,3 +39,15 @@ pending:
 # LU.b and the wide-metal spacing, measured by the project on the drawn core
 kit-rules: $(PYTHON)
 	$(PYTHON) layout/kit_rules.py build/gds/hohband_core.gds hohband_core
+
+# every bench once at each crossing, two runs at a time, then doc/crossings.rst from the runs
+# signoff sim exits 1 when a row misses, so each run's status is kept and judged by the generator
+crossings:
+	@set -e; rm -rf build/crossings; mkdir -p build/crossings; \
+	commit=$$(git describe --always --dirty --abbrev=12); \
+	printf 'commit=%s\ndate=%s\n' "$$commit" "$$(date -u +%Y-%m-%d)" > build/crossings/source.txt; \
+	for corner in $(CROSSINGS); do for bench in $(BENCHES); do echo $$corner $$bench; done; done | \
+	xargs -n 2 -P 2 sh -c '$(SIGNOFF) sim sweeps/crossings.toml $$2 --corner $$1 --samples 0 -j 1 \
+	    --out build/crossings/$$1/$$2 > build/crossings/$$1.$$2.log 2>&1; status=$$?; \
+	    echo $$status > build/crossings/$$1.$$2.status; echo "crossing $$1 $$2: exit $$status"' crossing
+	$(SYSTEM_PYTHON) sweeps/crossings.py sweeps/crossings.toml build/crossings doc/crossings.rst

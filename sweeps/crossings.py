@@ -1,0 +1,212 @@
+#!/usr/bin/env python3
+import argparse
+import csv
+import math
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+class CrossingError(Exception):
+    pass
+
+
+def read_config(path, locked=False):
+    with open(ROOT / path, "rb") as handle:
+        config = tomllib.load(handle)
+    is_locked = locked or path.endswith(".limits.toml")
+    rows, benches, corners = [], [], []
+    includes = config.get("include", [])
+    for included in [includes] if isinstance(includes, str) else includes:
+        more = read_config(included, is_locked)
+        rows += more[0]
+        benches += more[1]
+        corners += more[2]
+    rows += [dict(spec, locked=is_locked) for spec in config.get("spec", [])]
+    benches += [bench["name"] for bench in config.get("bench", [])]
+    corners += config.get("corner", [])
+    return rows, benches, corners
+
+
+def own_corners(path):
+    with open(ROOT / path, "rb") as handle:
+        return tomllib.load(handle).get("corner", [])
+
+
+def limit_text(row):
+    unit = f" {row['unit']}" if row.get("unit") else ""
+    parts = []
+    if "min" in row:
+        parts.append(f"{row['min']:g}{unit} or more")
+    if "max" in row:
+        parts.append(f"{row['max']:g}{unit} or less")
+    return ", ".join(parts)
+
+
+def is_met(row, value):
+    return row.get("min", -math.inf) <= value <= row.get("max", math.inf)
+
+
+def read_run(runs, corner, bench):
+    status_file = runs / f"{corner}.{bench}.status"
+    values_file = runs / corner / bench / "spec" / "values.csv"
+    if not status_file.exists():
+        raise CrossingError(f"{bench} at {corner} was not run")
+    status = status_file.read_text().strip()
+    if status not in ("0", "1"):
+        raise CrossingError(f"{bench} at {corner} failed (exit {status}), see {runs}/{corner}.{bench}.log")
+    if not values_file.exists():
+        raise CrossingError(f"{bench} at {corner} wrote no {values_file}")
+    values = {}
+    with open(values_file, newline="") as handle:
+        for line in csv.DictReader(handle):
+            if line["where"] != corner:
+                raise CrossingError(f"{values_file} holds a run at {line['where']}, not at {corner}")
+            try:
+                values[line["row"]] = (float(line["value"]), line["netlist"])
+            except ValueError:
+                raise CrossingError(f"{values_file}: {line['row']} has no number ({line['value']!r})")
+    return int(status), values
+
+
+def collect(config, runs):
+    rows, benches, _ = read_config(config)
+    crossings = own_corners(config)
+    if not crossings:
+        raise CrossingError(f"{config} adds no corner")
+
+    # rows that a crossing can show
+    shown, left_out = [], []
+    for row in rows:
+        bench = row["figure"].split(".")[0]
+        if row.get("samples"):
+            left_out.append((row, "mismatch is drawn at the typical corner, and the crossings run no samples"))
+        elif bench not in benches:
+            left_out.append((row, f"its bench {bench} is not in the configuration yet"))
+        else:
+            shown.append(row)
+
+    # figures of every run
+    figures = {}
+    for corner in crossings:
+        for bench in sorted({row["figure"].split(".")[0] for row in shown}):
+            status, values = read_run(runs, corner["name"], bench)
+            bench_rows = [row for row in shown if row["figure"].startswith(bench + ".")]
+            gating_miss = False
+            for row in bench_rows:
+                if row["name"] not in values:
+                    raise CrossingError(f"{row['name']} has no figure at {corner['name']}")
+                value, netlist = values[row["name"]]
+                figures[row["name"], corner["name"]] = (value, netlist)
+                if not is_met(row, value) and not row.get("stretch"):
+                    gating_miss = True
+
+            # signoff sim exits 1 on a missed binding row, so the two verdicts must agree
+            if gating_miss != (status == 1):
+                raise CrossingError(f"{bench} at {corner['name']} exited {status}, "
+                                    f"which disagrees with the rows' limits")
+    return shown, left_out, crossings, figures
+
+
+def simple_table(header, lines):
+    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *lines)]
+    rule = "  ".join("=" * width for width in widths)
+    def join(cells):
+        return "  ".join(str(cell).ljust(width) for cell, width in zip(cells, widths)).rstrip()
+    return [rule, join(header), rule] + [join(line) for line in lines] + [rule]
+
+
+def held_at(row):
+    where = "typical" if row.get("corners") == ["tt"] else "every corner"
+    return where + (", stretch" if row.get("stretch") else "")
+
+
+def figure_text(row, value):
+    text = f"{value:.4g}"
+    return text if is_met(row, value) else f"{text} missed"
+
+
+def render(shown, left_out, crossings, figures, source):
+    names = [corner["name"] for corner in crossings]
+    lines = [
+        "Crossings",
+        "=========",
+        "",
+        f"Generated by ``make crossings`` (sweeps/crossings.py) from commit {source['commit']} of hohband, "
+        f"with runs made on {source['date']}. It is regenerated after a change to the circuit and never edited by hand.",
+        "",
+        "The crossings are the corners that the specification's ranges allow beyond the five sign-off corners: "
+        "the slow and the fast corners at the other end of the supply range, and transistors against passives "
+        "of the opposite corner. Every bench of the sign-off configuration is run once at each of them with "
+        "``signoff sim sweeps/crossings.toml BENCH --corner NAME --samples 0``, and each row is held to its limit there.",
+        "",
+        "Corners",
+        "-------",
+        "",
+    ]
+    lines += simple_table(
+        ["corner", "MOS", "HBT", "res", "cap", "VDD (V)", "temp (C)"],
+        [[corner["name"], corner["process"], corner.get("hbt", ""), corner.get("res", ""), corner.get("cap", ""),
+          f"{corner['vdd']:g}", f"{corner['temp']:g}"] for corner in crossings])
+
+    for title, locked in (("Locked rows", True), ("Rows of the project", False)):
+        group = [row for row in shown if row["locked"] == locked]
+        if not group:
+            continue
+        lines += ["", title, "-" * len(title), ""]
+        table = []
+        for row in group:
+            sources = sorted({figures[row["name"], name][1] for name in names})
+            table.append([row["name"], limit_text(row), held_at(row)]
+                         + [figure_text(row, figures[row["name"], name][0]) for name in names]
+                         + [", ".join(sources)])
+        lines += simple_table(["row", "limit", "held at"] + names + ["netlist"], table)
+
+    misses = [(row, name, figures[row["name"], name][0]) for row in shown for name in names
+              if not is_met(row, figures[row["name"], name][0])]
+    lines += ["", "Misses", "------", ""]
+    if not misses:
+        lines.append("Every row meets its limit at every crossing.")
+    for row, name, value in misses:
+        unit = f" {row['unit']}" if row.get("unit") else ""
+        note = ""
+        if row.get("corners") == ["tt"]:
+            note = ", a limit that the specification sets at the typical corner only"
+        if row.get("stretch"):
+            note += ", a stretch row that gates nothing"
+        lines.append(f"- {row['name']} is {value:.4g}{unit} at {name} against {limit_text(row)}{note}.")
+
+    if left_out:
+        lines += ["", "Rows not run at the crossings", "-----------------------------", ""]
+        lines += [f"- {row['name']}: {reason}." for row, reason in left_out]
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    parser = argparse.ArgumentParser(description="tabulate the crossing runs")
+    parser.add_argument("config")
+    parser.add_argument("runs", type=Path)
+    parser.add_argument("output", type=Path)
+    arguments = parser.parse_args()
+
+    try:
+        source_file = arguments.runs / "source.txt"
+        if not source_file.exists():
+            raise CrossingError(f"{source_file} is missing")
+        source = dict(line.split("=", 1) for line in source_file.read_text().split())
+        if set(source) != {"commit", "date"}:
+            raise CrossingError(f"{source_file} must give commit and date")
+        text = render(*collect(arguments.config, arguments.runs), source)
+    except (CrossingError, OSError, KeyError, tomllib.TOMLDecodeError) as error:
+        print(f"crossings: {error}", file=sys.stderr)
+        return 1
+
+    arguments.output.write_text(text)
+    print(f"crossings: wrote {arguments.output}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
