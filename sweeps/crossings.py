@@ -17,17 +17,15 @@ def read_config(path, locked=False):
     with open(ROOT / path, "rb") as handle:
         config = tomllib.load(handle)
     is_locked = locked or path.endswith(".limits.toml")
-    rows, benches, corners = [], [], []
+    rows, benches = [], []
     includes = config.get("include", [])
     for included in [includes] if isinstance(includes, str) else includes:
-        more = read_config(included, is_locked)
-        rows += more[0]
-        benches += more[1]
-        corners += more[2]
+        more_rows, more_benches = read_config(included, is_locked)
+        rows += more_rows
+        benches += more_benches
     rows += [dict(spec, locked=is_locked) for spec in config.get("spec", [])]
     benches += [bench["name"] for bench in config.get("bench", [])]
-    corners += config.get("corner", [])
-    return rows, benches, corners
+    return rows, benches
 
 
 def own_corners(path):
@@ -36,7 +34,7 @@ def own_corners(path):
 
 
 def limit_text(row):
-    unit = f" {row['unit']}" if row.get("unit") else ""
+    unit = unit_of(row)
     parts = []
     if "min" in row:
         parts.append(f"{row['min']:g}{unit} or more")
@@ -72,7 +70,7 @@ def read_run(runs, corner, bench):
 
 
 def collect(config, runs):
-    rows, benches, _ = read_config(config)
+    rows, benches = read_config(config)
     crossings = own_corners(config)
     if not crossings:
         raise CrossingError(f"{config} adds no corner")
@@ -118,8 +116,16 @@ def simple_table(header, lines):
     return [rule, join(header), rule] + [join(line) for line in lines] + [rule]
 
 
+def binding_everywhere(row):
+    return "corners" not in row and not row.get("stretch")
+
+
+def unit_of(row):
+    return f" {row['unit']}" if row.get("unit") else ""
+
+
 def held_at(row):
-    where = "typical" if row.get("corners") == ["tt"] else "every corner"
+    where = ", ".join(row["corners"]) if "corners" in row else "every corner"
     return where + (", stretch" if row.get("stretch") else "")
 
 
@@ -164,19 +170,24 @@ def render(shown, left_out, crossings, figures, source):
                          + [", ".join(sources)])
         lines += simple_table(["row", "limit", "held at"] + names + ["netlist"], table)
 
-    misses = [(row, name, figures[row["name"], name][0]) for row in shown for name in names
-              if not is_met(row, figures[row["name"], name][0])]
+    misses = {}
+    for row in shown:
+        for name in names:
+            value = figures[row["name"], name][0]
+            if not is_met(row, value):
+                misses.setdefault(row["name"], (row, []))[1].append(f"{value:.4g}{unit_of(row)} at {name}")
+    binding = [misses[name] for name in misses if binding_everywhere(misses[name][0])]
+    others = [misses[name] for name in misses if not binding_everywhere(misses[name][0])]
+
     lines += ["", "Misses", "------", ""]
-    if not misses:
-        lines.append("Every row meets its limit at every crossing.")
-    for row, name, value in misses:
-        unit = f" {row['unit']}" if row.get("unit") else ""
-        note = ""
-        if row.get("corners") == ["tt"]:
-            note = ", a limit that the specification sets at the typical corner only"
-        if row.get("stretch"):
-            note += ", a stretch row that gates nothing"
-        lines.append(f"- {row['name']} is {value:.4g}{unit} at {name} against {limit_text(row)}{note}.")
+    if not binding:
+        lines.append("Every row that is held at every corner meets its limit at every crossing.")
+    for row, where in binding:
+        lines.append(f"- {row['name']} ({limit_text(row)}): {', '.join(where)}.")
+    if others:
+        lines += ["", "The rows below are stretch rows or rows that the specification holds at the typical corner "
+                      "only. Their figures at the crossings are given for information.", ""]
+        lines += [f"- {row['name']} ({limit_text(row)}): {', '.join(where)}." for row, where in others]
 
     if left_out:
         lines += ["", "Rows not run at the crossings", "-----------------------------", ""]
@@ -199,7 +210,7 @@ def main():
         if set(source) != {"commit", "date"}:
             raise CrossingError(f"{source_file} must give commit and date")
         text = render(*collect(arguments.config, arguments.runs), source)
-    except (CrossingError, OSError, KeyError, tomllib.TOMLDecodeError) as error:
+    except (CrossingError, OSError, KeyError, ValueError, tomllib.TOMLDecodeError) as error:
         print(f"crossings: {error}", file=sys.stderr)
         return 1
 
