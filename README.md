@@ -42,18 +42,22 @@ Every figure below comes from `signoff run signoff/hohband.toml` (the run that `
 
 The configuration adds rows of its own: S11 and the bias of Q1 with an antenna that shorts RFIN to VSS at DC, and the collector current of each stage within 10% of its budget (0.6, 1.0 and 5.0 mA). All of them are met at every corner in the same run.
 
+`make crossings` runs every bench once, outside CI, at six crossings that the corners above leave out: the slow corner cold at 1.32 V, the fast corner hot at 1.08 V, and slow transistors with fast passives or fast transistors with slow passives, each at 85 C and 1.08 V and at -20 C and 1.32 V. doc/crossings.rst holds the table. The noise figure reaches 5.81 dB with slow transistors and fast passives at 85 C (slow_fastrc_hot), above its 5.5 dB limit, and is listed in `signoff/pending`. Every other row that holds at every corner is met at the six crossings.
+
 Nothing is signed off until the layout, the extraction and the model exist. The open items are listed in `signoff/pending`, which `make test` prints.
 
 ## Use
 
-The tools come with the machine image: ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT` and `signoff`. `.ci/run` installs the Debian packages that the project uses (make, python3, python3-venv, rsync, git) and then calls `make test`, which makes a Python venv with numpy and pytest for the tests of the benches' own measurements.
+The tools come with the machine image: ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT` and `signoff`. `.ci/run` installs the Debian packages that the project uses (make, python3, python3-venv, rsync, git) and then calls `make test`, which makes a Python venv with numpy, pytest and klayout for the tests of the project's own measurements.
 
 ```
-make          # the whole amplifier at the typical corner, one table per bench
-make test     # known-answer tests of the benches, signoff run on every row and corner, the open items
+make            # the whole amplifier at the typical corner, one table per bench
+make test       # known-answer tests of the benches, signoff run on every row and corner, the open items
+make crossings  # every bench once at the six crossings, tabulated in doc/crossings.rst (not run in CI)
+make kit-rules  # LU.b and the wide-metal spacing rules measured on build/gds/hohband_core.gds
 ```
 
-`signoff` is the project's sign-off tool and is needed to run either command. It simulates every bench at every corner and over mismatch, and holds each figure to its limit. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, and `SIGNOFF FAIL` or `SIGNOFF ERROR` fails the build.
+`signoff` is the project's sign-off tool and is needed by every command above but make kit-rules. It simulates every bench at every corner and over mismatch, and holds each figure to its limit. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, and `SIGNOFF FAIL` or `SIGNOFF ERROR` fails the build.
 
 ## Layout of the repository
 
@@ -62,5 +66,7 @@ make test     # known-answer tests of the benches, signoff run on every row and 
 | cells | one hand-written SPICE subcircuit per block: the leaves hohband_input, hohband_gain, hohband_output, hohband_bias and hohband_decap, the coil model hohband_coil, the core hohband_core and the top level hohband |
 | benches | plain ngspice testbenches (sparam, noise, supply, pulse, iip3, antenna) around a shared fixture of package, reference, trim pins, pad and mixer load |
 | signoff | the sign-off configuration, the locked limits (copied unchanged) and the pending list |
-| tests | known-answer tests of the figures that the benches compute, run on the benches as they are with simple circuits from tests/cases in place of the amplifier |
-| doc | design notes and the design review table |
+| tests | known-answer tests of the figures that the benches compute, run on the benches as they are with simple circuits from tests/cases in place of the amplifier, and tests of the kit-rule measurement on small layouts that tests/cases writes at test time |
+| layout | kit_rules.py, the project's own measurement of LU.b and the wide-metal spacing rules on a GDS |
+| sweeps | the configuration of the crossings, which adds six corners to the sign-off configuration, and the generator of doc/crossings.rst |
+| doc | design notes, the design review table and the crossings table |
