@@ -28,7 +28,8 @@ def kit_folder():
 @pytest.fixture(scope="module")
 def cases(tmp_path_factory):
     folder = tmp_path_factory.mktemp("kit_rules")
-    environment = dict(os.environ, KLAYOUT_PATH=str(kit_folder() / "libs.tech" / "klayout"))
+    environment = dict(os.environ, KLAYOUT_PATH=str(kit_folder() / "libs.tech" / "klayout"),
+                       KLAYOUT_HOME=str(tmp_path_factory.mktemp("klayout_home")))
     subprocess.run(["klayout", "-zz", "-r", str(CASE_SCRIPT), "-rd", f"out={folder}"],
                    env=environment, check=True, timeout=300)
     return folder
