@@ -20,6 +20,7 @@ WIDE_SPACING = [
     for index in range(2, 6)
     for letter, width, run, space in (("e", 0.39, 1.0, 0.24), ("f", 10.0, 10.0, 0.6))
 ] + [
+    # held inside IND regions too, where the kit's deck leaves it out, because the core draws no inductor
     ("TM2.bR", "TopMetal2", 5.0, 50.0, 5.0),
 ]
 
