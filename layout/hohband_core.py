@@ -354,11 +354,289 @@ def draw_output(layout):
     return block
 
 
+# hbt arrays shared by hohband_input and hohband_gain
+# Every instance keeps the PCell's orientation. Collector is on metal1 above the emitter,
+# base on metal1 below it, emitter on metal2 in the middle.
+
+HBT_PITCH = (6.7, 8.0)
+
+
+def hbt_rows(block, rows, left, bottom):
+    for row, names in enumerate(rows):
+        for column, device in enumerate(names):
+            block.device('npn13G2', {'Nx': int(device['params']['Nx'])},
+                         left + column * HBT_PITCH[0], bottom + row * HBT_PITCH[1])
+
+
+def collector_rail(block, y, x1, x2):
+    block.rect('Metal1', x1, y + 1.01, x2, y + 1.25)
+
+
+def emitter_rail(block, y, x1, x2):
+    block.rect('Metal2', x1, y - 0.785, x2, y + 0.77)
+
+
+def emitter_stacks(block, y, xs, x1, x2):
+    # Each emitter goes up to a metal3 rail, so that no metal2 runs beside the base rail
+    # between the instances.
+    for x in xs:
+        block.stack('Metal2', 'Metal3', x - 0.925, y - 0.785, x + 0.925, y + 0.77)
+    block.rect('Metal3', x1, y - 0.785, x2, y + 0.77)
+
+
+def base_rail(block, y, x1, x2, lower=None):
+    # wide base rail on metal1 and metal2, its resistance adds to rb
+    block.rect('Metal1', x1 if lower is None else lower, y - 2.6, x2, y - 1.02)
+    block.rect('Metal2', x1, y - 2.6, x2, y - 1.03)
+    block.vias(VIAS[0], x1, y - 2.6, x2, y - 1.03)
+
+
+def collector_tap(block, y, x1, x2):
+    # metal1 to metal3 beside the row, for a vertical collector bus
+    block.rect('Metal1', x1, y + 1.01, x2, y + 1.6)
+    block.rect('Metal2', x1, y + 1.01, x2, y + 1.6)
+    block.vias(VIAS[0], x1, y + 1.01, x2, y + 1.6)
+    block.vias(VIAS[1], x1, y + 1.01, x2, y + 1.6)
+
+
+def resistor(block, device, x, y, rotation=0, segments=1):
+    params = dimensions(device)
+    length = size(params['l'])
+    if segments > 1:
+        # straight segments in series, because the PCell's own bends come out longer in LVS
+        length /= segments
+        params = {'w': params['w'], 'l': '%gu' % length, 'NumberOfSegments': segments}
+    block.device(device['model'], params, x, y, rotation)
+    return length
+
+
+def named(parts, prefix):
+    return [parts[name] for name in sorted(parts) if name.startswith(prefix)]
+
+
+# hohband_input
+
+def draw_input(layout):
+    parts = devices('hohband_input')
+    block = Block(layout, 'hohband_input', 128.0, 100.0)
+    block.ring()
+
+    # 8 x 3 array, the references in the middle row
+    q1, qr1 = named(parts, 'xq1'), named(parts, 'xqr1')
+    left, bottom = 57.0, 7.5
+    last = left + 7 * HBT_PITCH[0]
+    rows = [bottom, bottom + HBT_PITCH[1], bottom + 2 * HBT_PITCH[1]]
+    hbt_rows(block, [q1[:8], qr1, q1[8:]], left, bottom)
+    first_edge, last_edge = left - 0.925, last + 0.925
+    columns = [left + index * HBT_PITCH[0] for index in range(8)]
+    bus = last + 3.6
+
+    # q1 rails: emitters to the left, collectors and bases to the right
+    for y in (rows[0], rows[2]):
+        emitter_stacks(block, y, columns, 51.4, last_edge)
+        collector_rail(block, y, first_edge, bus + 1.0)
+        collector_tap(block, y, bus, bus + 1.0)
+    rb1 = 33.0 + size(parts['xrb1']['params']['l']) + 0.13
+    rbr1 = 25.0 + size(parts['xrbr1']['params']['l']) + 0.13
+    base_rail(block, rows[0], left - 3.35, bus + 3.6, lower=rb1)
+    base_rail(block, rows[2], left - 3.35, bus + 3.6)
+
+    # qr1 rails, all to the left
+    y = rows[1]
+    emitter_rail(block, y, 44.0, last_edge)
+    collector_rail(block, y, 22.0, last_edge)
+    base_rail(block, y, left - 3.35, last_edge + 0.05, lower=rbr1)
+
+    # emitter bus up to the top plate of cin
+    block.rect('Metal3', 51.4, rows[0] - 0.785, 54.4, 35.0)
+    block.stack('Metal3', 'TopMetal1', 51.4, 31.0, 54.4, 35.0)
+    block.rect('TopMetal1', 51.4, 31.0, 54.4, 40.0)
+
+    # collector bus, out leaves on topmetal1 toward the gain stage
+    block.rect('Metal3', bus, rows[0] + 1.01, bus + 1.0, rows[2] + 1.6)
+    block.stack('Metal3', 'TopMetal1', bus - 0.5, 6.5, bus + 1.5, 9.0)
+    block.port('out', 'TopMetal1', bus - 0.5, 6.5, block.width, 9.0)
+
+    # base bus up to the top plate of cb1
+    block.rect('Metal1', bus + 1.6, rows[0] - 2.6, bus + 3.6, 35.5)
+    block.rect('Metal2', bus + 1.6, rows[0] - 2.6, bus + 3.6, 35.5)
+    block.stack('Metal1', 'TopMetal1', bus + 1.1, 31.0, bus + 5.1, 35.5)
+    block.rect('TopMetal1', bus + 1.1, 31.0, bus + 5.1, 38.5)
+
+    # substrate tie above the array, tied to the left ring
+    block.device('ptap1', {'w': '%gu' % (bus - 5.0), 'l': '1u'}, 4.0, 28.5)
+    block.rect('Metal1', RING, 28.7, bus + 0.9, 29.3)
+
+    # dc block cin, bottom plate on rfin
+    cin = capacitor(block, parts['xcin'], 4.5, 38.5)
+    block.rect('Metal5', cin[0] - 0.6, cin[1] - 0.6, cin[2] + 0.6, cin[3] + 0.6)
+    block.rect('Metal5', 3.0, 30.5, 8.0, cin[1])
+    block.stack('Metal5', 'TopMetal2', 3.0, 30.5, 8.0, 36.5)
+    block.port('rfin', 'TopMetal2', 0.0, 30.5, 8.0, 36.5)
+    block.vias(VIAS[5], cin[0] + 0.55, 62.0, 9.0, 70.0)
+    block.port('emit', 'TopMetal2', 0.0, 62.0, 9.0, 70.0)
+
+    # cb1 from the base to vss, its bottom plate tied to the right ring
+    cb1 = capacitor(block, parts['xcb1'], 66.8, 37.0)
+    block.rect('Metal5', cb1[0] - 0.6, cb1[1] - 0.6, block.width - 0.6, cb1[3] + 0.6)
+    block.stack('Metal3', 'Metal5', block.width - RING + 0.1, cb1[1] - 0.6, block.width - 0.6, cb1[3] + 0.6, inset=0.15)
+
+    # ib bus left of the array, with the port on the bottom edge
+    block.rect('Metal3', 22.0, 2.75, 24.0, 17.0)
+    block.stack('Metal3', 'TopMetal1', 21.0, 2.75, 25.0, 5.0)
+    block.port('ib', 'TopMetal1', 21.0, 0.0, 25.0, 5.0)
+    block.rect('Metal1', 22.0, rows[1] + 1.01, 24.0, 17.0)
+    block.stack('Metal1', 'Metal3', 22.0, rows[1] + 1.01, 24.0, 17.0)
+
+    # rb1 from ib to the base rail of the lower row
+    resistor(block, parts['xrb1'], 33.0, 6.2, rotation=3)
+    block.rect('Metal1', 22.0, 5.22, 33.0 - 0.13, 6.18)
+    block.stack('Metal1', 'Metal3', 22.0, 5.22, 24.0, 6.18)
+
+    # rbr1 from ib to the reference base rail
+    resistor(block, parts['xrbr1'], 25.0, 14.2, rotation=3)
+    block.rect('Metal1', 22.0, 13.22, 25.0 - 0.13, 14.18)
+    block.stack('Metal1', 'Metal3', 22.0, 13.22, 24.0, 14.18)
+
+    # rer1 from the reference emitters up to the substrate tie
+    length = resistor(block, parts['xrer1'], 44.0, 17.5)
+    block.rect('Metal2', 44.0, rows[1] - 0.785, 46.0, 17.43)
+    block.rect('Metal1', 44.0, 17.0, 46.0, 17.43)
+    block.vias(VIAS[0], 44.0, 17.0, 46.0, 17.43)
+    block.rect('Metal1', 44.0, 17.5 + length + 0.07, 46.0, 29.3)
+
+    # r1 from vddf down to peak
+    length = resistor(block, parts['xr1'], 119.0, 16.0)
+    top = 16.0 + length
+    block.stack('Metal1', 'TopMetal2', 118.5, top + 0.13, 121.5, top + 3.13)
+    block.port('vddf', 'TopMetal2', 118.5, top + 0.13, 121.5, block.height)
+    block.stack('Metal1', 'TopMetal2', 118.5, 12.5, 121.5, 15.87)
+    block.port('peak', 'TopMetal2', 118.5, 0.0, 121.5, 15.87)
+
+    block.port('vss', 'Metal1', 0.0, 0.0, 10.0, RING)
+    return block
+
+
+# hohband_gain
+
+def draw_gain(layout):
+    parts = devices('hohband_gain')
+    block = Block(layout, 'hohband_gain', 82.0, 100.0)
+    block.ring()
+
+    # coupling capacitor cc1 at the left edge, where n1 comes in
+    cc1 = capacitor(block, parts['xcc1'], 4.5, 4.5)
+    block.port('in', 'TopMetal1', 0.0, 6.5, cc1[0] + 1.5, 9.0)
+    block.rect('Metal5', cc1[0] - 0.6, cc1[1] - 0.6, cc1[2] + 0.6, cc1[3] + 0.6)
+
+    # 2 x 3 array above cc1, the references in the middle row
+    q2, qr2 = named(parts, 'xq2'), named(parts, 'xqr2')
+    left, bottom = 15.0, 32.0
+    last = left + HBT_PITCH[0]
+    rows = [bottom, bottom + HBT_PITCH[1], bottom + 2 * HBT_PITCH[1]]
+    hbt_rows(block, [q2[:2], qr2, q2[2:]], left, bottom)
+    first_edge, last_edge = left - 0.925, last + 0.925
+    columns = [left, last]
+
+    # q2 rails: bases and emitters to the left, collectors to the right
+    for y in (rows[0], rows[2]):
+        emitter_stacks(block, y, columns, 8.0, last_edge)
+        base_rail(block, y, 6.0, last_edge + 0.05)
+        collector_rail(block, y, first_edge, 26.6)
+        collector_tap(block, y, 25.6, 26.6)
+
+    # qr2 rails, all to the right
+    y = rows[1]
+    emitter_rail(block, y, first_edge, 30.5)
+    collector_rail(block, y, first_edge, 36.5)
+    base_rail(block, y, first_edge - 0.05, 28.0)
+
+    # base bus down to the bottom plate of cc1
+    # the bus needs no vias of its own, the rails' vias join its two metals
+    block.rect('Metal1', 6.0, 26.0, 8.0, rows[2] - 1.03)
+    block.rect('Metal2', 6.0, 26.0, 8.0, rows[2] - 1.03)
+    block.stack('Metal1', 'Metal5', 5.5, 26.0, 8.5, rows[0] - 3.0)
+    block.rect('Metal5', 5.5, cc1[3], 8.5, 26.0)
+
+    # emitter bus up to the top plate of ce2
+    block.rect('Metal3', 8.5, rows[0] - 0.785, 10.5, 57.0)
+    block.stack('Metal3', 'TopMetal1', 8.0, 53.0, 11.0, 57.0)
+    block.rect('TopMetal1', 8.0, 53.0, 11.0, 60.0)
+
+    # re2 from the emitter bus to the left ring
+    length = resistor(block, parts['xre2'], 3.2, 32.0)
+    block.rect('Metal1', RING, 31.67, 4.2, 31.93)
+    block.stack('Metal1', 'Metal3', 3.2, 32.0 + length + 0.07, 4.2, 32.0 + length + 0.75)
+    block.rect('Metal3', 3.2, 32.0 + length + 0.07, 10.5, 32.0 + length + 0.75)
+
+    # substrate ties below and above the array
+    block.device('ptap1', {'w': '14u', 'l': '1u'}, 11.0, 26.5)
+    block.rect('Metal1', 11.0, 26.7, 28.0, 27.3)
+    block.rect('Metal1', 27.0, RING, 28.0, 27.3)
+    block.device('ptap1', {'w': '12u', 'l': '1u'}, 12.0, 53.0)
+    block.rect('Metal1', RING, 53.2, 24.0, 53.8)
+
+    # collector bus, out leaves on topmetal1 between ce2 and cbyp2
+    block.rect('Metal3', 25.6, rows[0] + 1.01, 26.6, 52.0)
+    block.stack('Metal3', 'TopMetal1', 24.6, 50.2, 27.6, 53.2)
+    block.rect('TopMetal1', 24.6, 50.2, 48.0, 53.2)
+    block.rect('TopMetal1', 45.0, 50.2, 48.0, 68.0)
+    block.port('out', 'TopMetal1', 45.0, 64.0, block.width, 68.0)
+
+    # rer2 from the reference emitters down to the bottom ring
+    length = resistor(block, parts['xrer2'], 29.5, 25.8)
+    top = 25.8 + length
+    block.rect('Metal1', 29.5, top + 0.07, 30.5, rows[1] + 0.77)
+    block.vias(VIAS[0], 29.5, rows[1] - 0.785, 30.5, rows[1] + 0.77)
+    block.rect('Metal1', 29.5, RING, 30.5, 25.8 - 0.07)
+
+    # degeneration bypass ce2 at the top left, its bottom plate tied to the left ring
+    ce2 = capacitor(block, parts['xce2'], 4.5, 58.5)
+    block.rect('Metal5', 0.3, ce2[1] - 0.6, ce2[2] + 0.6, ce2[3] + 0.6)
+    block.stack('Metal3', 'Metal5', 0.3, ce2[1] - 0.6, RING - 0.1, ce2[3] + 0.6, inset=0.15)
+
+    # bias bypass cbyp2 at the bottom right, its top plate is the ib node
+    cbyp2 = capacitor(block, parts['xcbyp2'], 38.0, 4.5)
+    block.rect('Metal5', cbyp2[0] - 0.6, cbyp2[1] - 0.6, block.width - 0.1, cbyp2[3] + 0.6)
+    block.stack('Metal3', 'Metal5', block.width - RING + 0.1, cbyp2[1] - 0.6, block.width - 0.1, cbyp2[3] + 0.6, inset=0.15)
+    block.stack('Metal1', 'TopMetal1', 33.5, rows[1] + 1.01, 36.5, 44.0)
+    block.rect('TopMetal1', 33.5, rows[1] + 1.01, cbyp2[0] + 2.0, 44.0)
+
+    # rb2 in two segments between cc1 and cbyp2, base on the left end, ib on the right
+    length = resistor(block, parts['xrb2'], 32.0, 4.0, segments=2)
+    block.stack('Metal1', 'Metal5', 31.5, 2.9, 33.2, 4.0 - 0.13)
+    block.rect('Metal5', cc1[2], 2.9, 33.2, 4.5)
+    block.stack('Metal1', 'Metal4', 33.8, 2.9, 35.5, 4.0 - 0.13)
+    block.stack('Metal4', 'TopMetal1', 33.8, 0.5, 35.5, 4.0 - 0.13)
+    block.rect('TopMetal1', 33.8, 0.0, cbyp2[0] + 2.0, cbyp2[1] + 1.5)
+    block.port('ib', 'TopMetal1', 33.8, 0.0, 40.0, 4.0)
+
+    # rbr2 in two segments above cbyp2, rbase on the left end, ib on the right
+    length = resistor(block, parts['xrbr2'], 51.0, 48.5, segments=2)
+    block.vias(VIAS[1], 27.0, rows[1] - 2.6, 28.0, rows[1] - 1.03)
+    block.rect('Metal3', 27.0, rows[1] - 2.6, 28.0, 47.0)
+    block.rect('Metal3', 27.0, 46.0, 52.0, 47.0)
+    block.stack('Metal1', 'Metal3', 51.0, 46.0, 52.0, 48.5 - 0.13)
+    block.stack('Metal1', 'TopMetal1', 53.0, 45.8, 55.0, 48.5 - 0.13)
+    block.rect('TopMetal1', 53.0, cbyp2[3] - 2.0, 55.0, 48.5 - 0.13)
+
+    # r2 from vddf at the top edge down to peak
+    length = resistor(block, parts['xr2'], 60.0, 86.0)
+    top = 86.0 + length
+    block.rect('Metal1', 59.5, top + 0.13, 62.5, 91.0)
+    block.stack('Metal1', 'TopMetal1', 59.5, top + 1.0, 62.5, 91.0)
+    block.port('vddf', 'TopMetal1', 59.5, top + 1.0, 62.5, block.height)
+    block.rect('Metal1', 59.5, 81.0, 62.5, 86.0 - 0.13)
+    block.stack('Metal1', 'TopMetal1', 59.5, 81.0, 62.5, 84.5)
+    block.port('peak', 'TopMetal1', 59.5, 81.0, block.width, 84.5)
+
+    block.port('vss', 'Metal1', 0.0, 0.0, 10.0, RING)
+    return block
+
+
 # blocks still being changed: empty cells of their planned size
 
 PLACEHOLDERS = {
-    'hohband_input': (128.0, 100.0),
-    'hohband_gain': (82.0, 100.0),
     'hohband_bias': (300.0, 72.0),
 }
 
@@ -391,6 +669,8 @@ def draw_core(layout):
     blocks = {
         'hohband_decap': draw_decap(layout),
         'hohband_output': draw_output(layout),
+        'hohband_input': draw_input(layout),
+        'hohband_gain': draw_gain(layout),
     }
     for name in PLACEHOLDERS:
         blocks[name] = draw_placeholder(layout, name)
@@ -427,14 +707,42 @@ def draw_core(layout):
     metal, box = moved('hohband_output', 'collector')
     core.label('c3', metal, (box[2] - 2.0, box[1], box[2], box[3]))
 
-    # pins of the blocks still empty, on stubs at the edge
+    # input side: rfin and emit at the left edge
+    for pin, port in (('rfin', 'rfin'), ('emit', 'emit')):
+        metal, box = moved('hohband_input', port)
+        core.label(pin, metal, (box[0], box[1], box[0] + 2.0, box[3]))
+
+    # n1 from the input stage to cc1, and its coil pin straight down over the bias block
+    metal, box = moved('hohband_input', 'out')
+    core.rect('TopMetal2', 126.0, 0.0, 130.0, box[3])
+    core.vias(VIAS[5], 126.0, box[1], 130.0, box[3])
+    core.label('n1', 'TopMetal2', (126.0, 0.0, 130.0, 2.0))
+    metal, box = moved('hohband_input', 'peak')
+    core.rect(metal, box[0], 0.0, box[2], box[1])
+    core.label('peak1', metal, (box[0], 0.0, box[2], 2.0))
+
+    # vddf from the strip along the bottom of the decap array to r1 and r2
+    strip = moved('hohband_decap', 'vddf')[1]
+    metal, box = moved('hohband_input', 'vddf')
+    core.rect(metal, box[0], box[3] - 2.0, box[2], strip[1] + 4.0)
+    core.vias(VIAS[5], box[0], strip[1], box[2], strip[1] + 4.0)
+    metal, box = moved('hohband_gain', 'vddf')
+    core.rect(metal, box[0], box[3] - 2.0, box[2], strip[1] + 2.0)
+
+    # n2 and peak2 cross under the vdd strap on topmetal1 and reach the right edge on topmetal2
+    # The topmetal1 ends stop 2 um short of the top plate of cc2, which leaves one topvia2
+    # between them and keeps the topmetal2 4.5 um from the strap (they run side by side for
+    # a few um only).
+    edge = FLOORPLAN['hohband_output'][0]
+    for pin, port in (('n2', 'out'), ('peak2', 'peak')):
+        metal, box = moved('hohband_gain', port)
+        core.rect('TopMetal1', edge, box[1], edge + 2.9, box[3])
+        core.vias(VIAS[5], edge + 1.0, box[1], edge + 2.9, box[3])
+        core.rect('TopMetal2', edge + 1.0, box[1], core.width, box[3])
+        core.label(pin, 'TopMetal2', (core.width - 2.0, box[1], core.width, box[3]))
+
+    # pins of the bias block, on stubs at the edge
     stubs = {
-        'rfin': (0.0, 150.0, 6.0, 160.0),
-        'emit': (0.0, 110.0, 6.0, 120.0),
-        'peak1': (60.0, 0.0, 70.0, 6.0),
-        'n1': (100.0, 0.0, 110.0, 6.0),
-        'peak2': (150.0, 0.0, 160.0, 6.0),
-        'n2': (180.0, 0.0, 190.0, 6.0),
         'ibias': (230.0, 0.0, 236.0, 6.0),
         'trim2': (244.0, 0.0, 250.0, 6.0),
         'trim1': (258.0, 0.0, 264.0, 6.0),
@@ -456,7 +764,7 @@ def main():
     print('hohband_core', core.bbox().width() / 1000, 'x', core.bbox().height() / 1000, 'um')
 
     # every drawn block alone, with its ports labelled, for its own checks
-    for draw in (draw_decap, draw_output):
+    for draw in (draw_decap, draw_output, draw_input, draw_gain):
         layout = new_layout()
         block = draw(layout)
         block.label_ports()
