@@ -8,6 +8,7 @@ OUTPUT = 'build/gds'
 LIBRARY = 'SG13_dev'
 
 LAYERS = {
+    'GatPoly': 5, 'Cont': 6, 'pSD': 14, 'NWell': 31,
     'Metal1': 8, 'Metal2': 10, 'Metal3': 30, 'Metal4': 50, 'Metal5': 67,
     'TopMetal1': 126, 'TopMetal2': 134,
     'Via1': 19, 'Via2': 29, 'Via3': 49, 'Via4': 66, 'TopVia1': 125, 'TopVia2': 133,
@@ -152,6 +153,257 @@ def capacitor(block, device, x, y):
     params = dimensions(device)
     block.device('cmim', params, x, y)
     return x, y, x + size(params['w']), y + size(params['l'])
+
+
+# hohband_bias
+
+# units of two fingers, named by the leg or output they belong to; each row is its left half,
+# its centre unit and the left half again in mirror image, so every device is centred on the row
+MIRROR_HALF = '12 0 12 4 12 0 2 12 0 4 12 0 12'
+MIRROR_CENTRE = '1'
+OUTPUT_HALF = '2 1 3 2 0 1 2 3 2 1 3 2 1 2 3 1 2 0 3 2 1 2 3 1 2'
+OUTPUT_CENTRES = ['1', '3']
+
+# switch and cascode columns, left to right, by leg
+LEG_COLUMNS = [('0', 209.0), ('12', 227.0), ('4', 255.0), ('2', 266.0), ('1', 273.4)]
+
+
+def mirrored(half, centre):
+    words = half.split()
+    return words + [centre] + words[::-1]
+
+
+class Transistor:
+    def __init__(self, block, device, fingers, x, y):
+        params = device['params']
+        finger = size(params['w']) / int(params['ng'])
+        model = 'pmos' if device['model'].endswith('pmos') else 'nmos'
+        variant = block.device(model, {'w': '%gu' % (finger * fingers), 'l': params['l'], 'ng': fingers}, x, y)
+        self.strips = self.spans(block, variant, 'Metal1', x)
+        self.gates = self.spans(block, variant, 'GatPoly', x)
+        self.left, self.right = x, self.strips[-1][1] + 0.07
+        self.bottom, self.top = y, y + finger
+
+    @staticmethod
+    def spans(block, variant, name, x):
+        shapes = variant.shapes(block.layer(name))
+        return sorted({(x + shape.bbox().left / 1000, x + shape.bbox().right / 1000) for shape in shapes.each()})
+
+    def gate_bar(self, block, side):
+        # poly across the finger ends on one side, a contact on each finger; returns the metal1 row over them
+        edge = self.top if side > 0 else self.bottom
+        left, right = self.gates[0][0] - 0.1, self.gates[-1][1] + 0.1
+        block.rect('GatPoly', left, edge + side * 0.18, right, edge + side * 0.7)
+        for x1, x2 in self.gates:
+            middle = (x1 + x2) / 2
+            block.rect('Cont', middle - 0.08, edge + side * 0.35, middle + 0.08, edge + side * 0.51)
+        return left, right, sorted((edge + side * 0.28, edge + side * 0.7))
+
+    def strips_to(self, block, strips, y):
+        for x1, x2 in strips:
+            block.rect('Metal1', x1, y, x2, self.bottom if y < self.bottom else self.top)
+
+    def strips_up(self, block, strips, y1, y2):
+        # via1 pads on the given strips under a metal2 bar over the channel
+        for x1, x2 in strips:
+            middle = (x1 + x2) / 2
+            block.rect('Metal1', middle - 0.145, y1, middle + 0.145, y2)
+            block.vias(VIAS[0], middle - 0.145, y1, middle + 0.145, y2)
+
+
+def draw_bias(layout):
+    parts = devices('hohband_bias')
+    block = Block(layout, 'hohband_bias', 300.0, 72.0)
+    block.ring()
+
+    # nmos mirror row on the bottom ring, one dummy finger at each end
+    row = mirrored(MIRROR_HALF, MIRROR_CENTRE)
+    legs = [leg for leg, _ in LEG_COLUMNS]
+    for leg in legs:
+        assert 2 * row.count(leg) == int(parts['xmn' + leg]['params']['ng']), leg
+    bottom = 4.0
+    tracks = {leg: 5.6 + 1.1 * index for index, leg in enumerate(legs)}
+    dummy = Transistor(block, parts['xmn0'], 1, 4.0, bottom)
+    x = dummy.right + 0.44
+    units = []
+    for leg in row:
+        units.append((leg, Transistor(block, parts['xmn' + leg], 2, x, bottom)))
+        x += 9.5
+    for fet, strip in ((dummy, 0), (Transistor(block, parts['xmn0'], 1, x, bottom), 1)):
+        fet.strips_to(block, fet.strips, 2.0)
+        left, right, (y1, y2) = fet.gate_bar(block, -1)
+        pad = fet.strips[strip]
+        block.rect('Metal1', min(pad[0], left + 1.8), y1, max(pad[1], right - 1.8), y2)
+    for leg, fet in units:
+        fet.strips_to(block, fet.strips[0::2], 2.0)
+        edge = fet.bottom
+        block.rect('GatPoly', fet.gates[0][0] - 0.1, edge - 0.7, fet.gates[-1][1] + 0.1, edge - 0.18)
+        middle = sum(fet.strips[1]) / 2
+        block.rect('Cont', middle - 0.08, edge - 0.51, middle + 0.08, edge - 0.35)
+        block.stack('Metal1', 'Metal2', middle - 0.25, edge - 0.7, middle + 0.25, edge - 0.28)
+        track = tracks[leg]
+        block.rect('Metal1', middle - 0.15, edge, middle + 0.15, track + 0.6)
+        block.vias(VIAS[0], middle - 0.15, track, middle + 0.15, track + 0.6)
+    gate_line = (units[0][1].left, bottom - 0.7, units[-1][1].right, bottom - 0.28)
+    block.rect('Metal2', *gate_line)
+    for track in tracks.values():
+        block.rect('Metal2', units[0][1].left + 4.0, track, 278.0, track + 0.6)
+
+    # switch and cascode of each leg in a column: switch drain bar, switch, gate, cascode source bar, cascode
+    base = 13.0
+    gates = {}
+    for leg, column in LEG_COLUMNS:
+        switch = Transistor(block, parts['xms' + leg], int(parts['xms' + leg]['params']['ng']), column, base + 0.8)
+        cascode = Transistor(block, parts['xmc' + leg], int(parts['xmc' + leg]['params']['ng']), column, base + 3.7)
+
+        # mirror drain up from its track on metal3
+        block.rect('Metal1', column, base, switch.right, base + 0.55)
+        switch.strips_to(block, switch.strips[0::2], base + 0.5)
+        block.stack('Metal1', 'Metal3', column + 0.2, base, column + 0.8, base + 0.55)
+        block.rect('Metal3', column + 0.2, tracks[leg], column + 0.8, base + 0.55)
+        block.vias(VIAS[1], column + 0.2, tracks[leg], column + 0.8, tracks[leg] + 0.6)
+
+        # switch to cascode, on metal2 round the left of the column
+        switch.strips_up(block, switch.strips[1::2], base + 1.0, base + 1.6)
+        block.rect('Metal2', column - 1.0, base + 1.0, switch.right - 0.2, base + 1.6)
+        block.rect('Metal2', column - 1.0, base + 1.0, column - 0.4, base + 3.45)
+        block.rect('Metal1', column - 1.0, base + 2.9, cascode.right, base + 3.45)
+        block.vias(VIAS[0], column - 1.0, base + 2.9, column - 0.4, base + 3.45)
+        cascode.strips_to(block, cascode.strips[0::2], base + 3.4)
+
+        # switch gate to a via stack right of the column
+        left, right, (y1, y2) = switch.gate_bar(block, 1)
+        stack = cascode.right + 0.6
+        block.rect('Metal1', left, y1, stack + 1.0, y2)
+        block.stack('Metal1', 'Metal4', stack, base + 1.7, stack + 1.0, base + 2.7)
+        gates[parts['xms' + leg]['nodes'][1]] = stack + 0.5
+
+        # cascode drain up on metal3, into ibias for the input leg and pgate for the others
+        cascode.strips_up(block, cascode.strips[1::2], base + 3.9, base + 7.5)
+        block.rect('Metal2', cascode.left + 0.2, base + 3.9, cascode.right - 0.2, base + 7.5)
+        middle = round((cascode.left + cascode.right) / 2, 1)
+        block.vias(VIAS[1], middle - 0.3, base + 3.9, middle + 0.3, base + 7.5)
+        cascode.gate_bar(block, 1)
+        if leg == '0':
+            block.rect('Metal3', middle - 0.3, base + 3.9, middle + 0.3, base + 8.4)
+            block.stack('Metal1', 'Metal3', middle - 0.3, base + 7.98, middle + 0.3, base + 8.4)
+        else:
+            block.rect('Metal3', middle - 0.3, base + 3.9, middle + 0.3, base + 10.0)
+    block.rect('Metal1', LEG_COLUMNS[0][1], base + 7.98, stack + 1.0, base + 8.4)
+
+    # substrate tie above the columns
+    block.device('ptap1', {'w': '88u', 'l': '1u'}, 208.0, base + 11.2)
+    block.rect('Metal1', 208.0, base + 11.36, block.width - RING, base + 12.04)
+
+    # pmos rows: gates on the outer edges, sources into the vdd bar between the rows
+    rows = [mirrored(OUTPUT_HALF, centre) for centre in OUTPUT_CENTRES]
+    outputs = ['0', '1', '2', '3']
+    for name in outputs:
+        assert 2 * sum(row.count(name) for row in rows) == int(parts['xmp' + name]['params']['ng']), name
+    lower, upper = 12.0, 27.1
+    bar = (lower + 12.75, lower + 14.85)
+    block.rect('Metal1', 6.0, bar[0], 206.5, bar[1])
+    drains = {}
+    for index, (row, y, side) in enumerate(zip(rows, (lower, upper), (-1, 1))):
+        rails = {}
+        for number, name in enumerate(outputs):
+            offset = 0.5 + 3.2 * number
+            rails[name] = (y + offset, y + offset + 2.0) if side < 0 else (y + 10.5 - offset, y + 12.5 - offset)
+        drains[index] = rails
+
+        units = []
+        ends = [Transistor(block, parts['xmp0'], 1, 6.0, y)]
+        x = ends[0].right + 0.44
+        for name in row:
+            fet = Transistor(block, parts['xmp' + name], 2, x, y)
+            fet.strips_to(block, fet.strips[0::2], bar[1] if side < 0 else bar[0])
+            fet.gate_bar(block, side)
+            middle = sum(fet.strips[1]) / 2
+            y1, y2 = rails[name]
+            block.rect('Metal1', middle - 0.15, y1, middle + 0.15, y2)
+            block.vias(VIAS[0], middle - 0.15, y1, middle + 0.15, y2)
+            units.append(fet)
+            x += 3.5
+        ends.append(Transistor(block, parts['xmp0'], 1, x, y))
+        edge = y - 0.7 if side < 0 else y + 12.78
+        block.rect('Metal1', units[0].gates[0][0] - 0.1, edge, 195.0, edge + 0.42)
+        block.stack('Metal1', 'Metal3', 194.0, edge, 195.0, edge + 0.42)
+        for name, (y1, y2) in rails.items():
+            block.rect('Metal2', units[0].left + 1.38, y1, 193.0 if name == '0' else units[-1].right - 1.38, y2)
+        block.rect('pSD', ends[0].left - 0.18, y - (0.9 if side < 0 else 0.3),
+                   ends[1].right + 0.18, y + (12.8 if side < 0 else 13.4))
+
+        # dummies, gate contacted under the vdd bar
+        for fet in ends:
+            fet.strips_to(block, fet.strips, bar[1] if side < 0 else bar[0])
+            (x1, x2), = fet.gates
+            middle = (x1 + x2) / 2
+            if side < 0:
+                block.rect('GatPoly', x1, fet.top, x2, fet.top + 0.6)
+                block.rect('Cont', middle - 0.08, fet.top + 0.3, middle + 0.08, fet.top + 0.46)
+            else:
+                block.rect('GatPoly', x1, fet.bottom - 0.6, x2, fet.bottom)
+                block.rect('Cont', middle - 0.08, fet.bottom - 0.46, middle + 0.08, fet.bottom - 0.3)
+
+    # one well for both rows, tied along the vdd bar
+    block.rect('NWell', ends[0].left - 1.0, lower - 1.0, ends[1].right + 1.5, upper + 13.9)
+    block.device('ntap1', {'w': '%gu' % (units[-1].right - units[0].left), 'l': '1u'}, units[0].left, lower + 13.3)
+
+    # pgate from both rows, the resistor and the cascodes
+    block.rect('Metal3', 194.0, lower - 0.7, 195.0, upper + 13.2)
+    block.rect('Metal3', 194.0, base + 9.0, LEG_COLUMNS[-1][1] + 1.3, base + 10.0)
+
+    # rppd from pgate down to x0, which joins the diode's drains of both rows
+    length = size(parts['xrd']['params']['l'])
+    block.device('rppd', dimensions(parts['xrd']), 192.0, 14.6)
+    x0 = drains[0]['0']
+    block.rect('Metal1', 192.0, x0[0], 193.0, 14.47)
+    block.vias(VIAS[0], 192.0, x0[0], 193.0, 14.1)
+    block.rect('Metal1', 192.0, 14.6 + length + 0.13, 195.0, 14.6 + length + 1.13)
+    block.stack('Metal1', 'Metal3', 194.0, 14.6 + length + 0.13, 195.0, 14.6 + length + 1.13)
+    block.rect('Metal3', 190.0, x0[0], 191.0, drains[1]['0'][1])
+    block.vias(VIAS[1], 190.0, x0[0], 191.0, x0[1])
+    block.vias(VIAS[1], 190.0, drains[1]['0'][0], 191.0, drains[1]['0'][1])
+
+    # outputs: rows joined on metal3, then up to topmetal1 tabs on the top edge
+    exits = {'1': (19.0, 27.0), '2': (161.0, 169.0), '3': (176.0, 184.0)}
+    for name, (x1, x2) in exits.items():
+        low, high = drains[0][name], drains[1][name]
+        middle = (x1 + x2) / 2
+        block.rect('Metal3', middle - 1.5, low[0], middle + 1.5, high[1])
+        block.vias(VIAS[1], middle - 1.5, low[0], middle + 1.5, low[1])
+        block.stack('Metal2', 'TopMetal1', x1, high[0], x2, high[1])
+    block.port('i1', 'TopMetal1', 19.0, drains[1]['1'][0], 27.0, block.height)
+    block.port('i2', 'TopMetal1', 161.0, drains[1]['2'][0], 169.0, block.height)
+    block.rect('TopMetal1', 176.0, drains[1]['3'][0], 184.0, 64.0)
+    block.rect('TopMetal1', 176.0, 58.0, 240.0, 64.0)
+    block.port('i3', 'TopMetal1', 230.0, 58.0, 240.0, block.height)
+
+    # vdd from the strap to the source bar and the gates of the two fixed switches
+    block.port('vdd', 'TopMetal2', 196.5, base + 0.7, 206.5, block.height)
+    block.stack('Metal1', 'TopMetal2', 197.0, bar[0], 206.0, bar[1])
+    block.stack('Metal4', 'TopMetal2', 197.0, base + 0.7, 206.0, base + 3.2)
+    block.rect('Metal4', 197.0, base + 1.7, gates['vdd'] + 0.5, base + 2.7)
+
+    # ibias and trim pins on the bottom edge, over metal5 jogs to the cascode gates and the switch gates
+    gates['ibias'] = 252.0
+    block.stack('Metal1', 'Metal4', 251.5, base + 7.6, 252.5, base + 8.6)
+    pins = [('ibias', 233.0, base + 8.6), ('trim2', 247.0, base + 2.7), ('trim1', 261.0, base + 2.7),
+            ('trim0', 275.0, base + 2.7)]
+    for index, (name, x, top) in enumerate(pins):
+        block.port(name, 'TopMetal2', x - 3.0, 0.0, x + 3.0, 6.0)
+        block.stack('Metal4', 'TopMetal2', x - 3.0, 0.0, x + 3.0, 6.0)
+        jog = 7.0 + 1.6 * index
+        target = gates[name]
+        block.rect('Metal4', x - 0.5, 6.0, x + 0.5, jog + 1.0)
+        block.stack('Metal4', 'Metal5', x - 0.5, jog, x + 0.5, jog + 1.0)
+        block.rect('Metal5', x - 0.5, jog, target + 0.5, jog + 1.0)
+        block.stack('Metal4', 'Metal5', target - 0.5, jog, target + 0.5, jog + 1.0)
+        block.rect('Metal4', target - 0.5, jog, target + 0.5, top)
+    block.stack('Metal2', 'Metal4', 230.0, gate_line[1], 236.0, gate_line[3])
+
+    block.port('vss', 'Metal1', 0.0, 0.0, 10.0, RING)
+    return block
 
 
 # hohband_decap
@@ -359,7 +611,6 @@ def draw_output(layout):
 PLACEHOLDERS = {
     'hohband_input': (128.0, 100.0),
     'hohband_gain': (82.0, 100.0),
-    'hohband_bias': (300.0, 72.0),
 }
 
 
@@ -389,6 +640,7 @@ def new_layout():
 def draw_core(layout):
     core = Block(layout, 'hohband_core', 300.0, 300.0)
     blocks = {
+        'hohband_bias': draw_bias(layout),
         'hohband_decap': draw_decap(layout),
         'hohband_output': draw_output(layout),
     }
@@ -456,7 +708,7 @@ def main():
     print('hohband_core', core.bbox().width() / 1000, 'x', core.bbox().height() / 1000, 'um')
 
     # every drawn block alone, with its ports labelled, for its own checks
-    for draw in (draw_decap, draw_output):
+    for draw in (draw_bias, draw_decap, draw_output):
         layout = new_layout()
         block = draw(layout)
         block.label_ports()
