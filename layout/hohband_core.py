@@ -673,6 +673,11 @@ def draw_core(layout):
     metal, (x1, y1, x2, y2) = moved('hohband_decap', 'vss')
     core.label('vss', metal, (x1, y2 - 2.0, x2, y2))
 
+    # i3 from the bias block up into the reference of the output stage
+    metal, (x1, y1, x2, y2) = moved('hohband_bias', 'i3')
+    metal, (x3, y3, x4, y4) = moved('hohband_output', 'ib')
+    core.rect(metal, max(x1, x3), y2 - 2.0, min(x2, x4), y3 + 2.0)
+
     # rf output side
     metal, box = moved('hohband_output', 'rfout')
     core.label('rfout', metal, (box[2] - 2.0, box[1], box[2], box[3]))
