@@ -32,7 +32,7 @@ xcb1 base vss cap_cmim w=60u l=60u
 xrb1 ib base vss rppd w=1u l=7.4u
 
 * reference, 8 instances among q1 at its density, 1:2
-* qr1's emitter resistor is 2 x the 17.3 ohm DC resistance of LE, and rbr1 is 2 x rb1 so the base-current drops match
+* qr1's emitter resistor is 2 x the 14.4 ohm DC resistance of LE, and rbr1 is 2 x rb1 so the base-current drops match
 xqr1a ib rbase remit vss npn13G2 Nx=1
 xqr1b ib rbase remit vss npn13G2 Nx=1
 xqr1c ib rbase remit vss npn13G2 Nx=1
@@ -42,7 +42,7 @@ xqr1f ib rbase remit vss npn13G2 Nx=1
 xqr1g ib rbase remit vss npn13G2 Nx=1
 xqr1h ib rbase remit vss npn13G2 Nx=1
 xrbr1 ib rbase vss rppd w=1u l=15.07u
-xrer1 remit vss vss rsil w=2u l=8.6u
+xrer1 remit vss vss rsil w=2u l=6.97u
 
 * load, in series with L1 outside the core
 * 420 ohm drops 0.31 V, which leaves Vcb of q1 at -0.14 V at slow_cold
