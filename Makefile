@@ -4,23 +4,24 @@ BENCHES := sparam noise supply pulse iip3 antenna
 VENV := build/venv
 SYSTEM_PYTHON := $(firstword $(wildcard /usr/bin/python3) python3)
 PYTHON := $(VENV)/bin/python
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSINGS := slow_cold_hivdd fast_hot_lovdd slow_fastrc_hot slow_fastrc_cold fast_slowrc_hot fast_slowrc_cold
 
 KLAYOUT ?= klayout
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all typical test unit signoff pending layout noise-shares kit-rules crossings
+.PHONY: all typical test unit signoff pending layout layout-png noise-shares kit-rules crossings
 
 all: typical
 
 # the whole amplifier at the typical corner, one table per bench
-typical:
+typical: layout
 	@set -e; for bench in $(BENCHES); do \
 	    $(SIGNOFF) sim $(CONFIG) $$bench --corner tt; \
 	    cat build/signoff/hohband.sim.$$bench/spec/table.md; echo; \
 	done
 
-test: unit signoff pending
+test: unit kit-rules signoff pending
 
 $(PYTHON): tests/requirements.txt
 	$(SYSTEM_PYTHON) -m venv $(VENV)
@@ -31,9 +32,10 @@ $(PYTHON): tests/requirements.txt
 unit: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
+# every configuration in signoff/, on the core drawn from source
 # the sign-off exits 1 on SIGNOFF FAIL and 2 on SIGNOFF ERROR
-signoff:
-	$(SIGNOFF) run $(CONFIG)
+signoff: layout
+	@set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
 
 pending:
 	@echo "open items (signoff/pending):"
@@ -43,16 +45,21 @@ pending:
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/hohband_core.py
 
+# the picture of the core in doc/, drawn from the GDS
+layout-png: layout
+	$(KLAYOUT) -zz -rd gds=build/gds/hohband_core.gds -rd png=doc/hohband_core.png -r layout/plot.py
+
 # shares of the noise factor by device group, on the schematic
 noise-shares:
 	$(SIGNOFF) sim -j 2 sweeps/schematic.toml noise_shares --corner tt,slow_hot --schematic
+
 # LU.b and the wide-metal spacing, measured by the project on the drawn core
-kit-rules: $(PYTHON)
+kit-rules: $(PYTHON) layout
 	$(PYTHON) layout/kit_rules.py build/gds/hohband_core.gds hohband_core
 
 # every bench once at each crossing, two runs at a time, then doc/crossings.rst from the runs
 # signoff sim exits 1 when a row misses, so each run's status is kept and judged by the generator
-crossings:
+crossings: layout
 	@set -e; rm -rf build/crossings; mkdir -p build/crossings; \
 	commit=$$(git describe --always --dirty --abbrev=12); \
 	printf 'commit=%s\ndate=%s\n' "$$commit" "$$(date -u +%Y-%m-%d)" > build/crossings/source.txt; \

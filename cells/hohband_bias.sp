@@ -32,7 +32,7 @@ xmp0 x0 pgate vdd vdd sg13_lv_pmos w=200u l=1u ng=16 ; unit 25u/1u, vdsat under 
 xrd pgate x0 vss rppd w=1u l=5.92u ; 1.6 kohm
 
 * outputs
-xmp1 i1 pgate vdd vdd sg13_lv_pmos w=725u l=1u ng=58 ; 29 units, 362.5 uA
+xmp1 i1 pgate vdd vdd sg13_lv_pmos w=1450u l=1u ng=116 ; 58 units, 725 uA
 xmp2 i2 pgate vdd vdd sg13_lv_pmos w=1000u l=1u ng=80 ; 40 units, 500 uA
 xmp3 i3 pgate vdd vdd sg13_lv_pmos w=625u l=1u ng=50 ; 25 units, 312.5 uA
 

@@ -31,8 +31,10 @@ xq1p out base emit vss npn13G2 Nx=1
 xcb1 base vss cap_cmim w=60u l=60u
 xrb1 ib base vss rppd w=1u l=7.4u
 
-* reference, 8 instances among q1 at its density, 1:2
-* qr1's emitter resistor is 2 x the 14.4 ohm DC resistance of LE, and rbr1 is 2 x rb1 so the base-current drops match
+* reference, 16 instances among q1 at its density, 1:1
+* Eight gave a sigma of Ic1 of 3.2% on the extracted core, because the area spread of the
+* references adds to that of q1 and the pmos mirror adds 1.6% of its own.
+* qr1's emitter resistor copies the 14.4 ohm DC resistance of LE, and rbr1 equals rb1 so the base-current drops match
 xqr1a ib rbase remit vss npn13G2 Nx=1
 xqr1b ib rbase remit vss npn13G2 Nx=1
 xqr1c ib rbase remit vss npn13G2 Nx=1
@@ -41,8 +43,16 @@ xqr1e ib rbase remit vss npn13G2 Nx=1
 xqr1f ib rbase remit vss npn13G2 Nx=1
 xqr1g ib rbase remit vss npn13G2 Nx=1
 xqr1h ib rbase remit vss npn13G2 Nx=1
-xrbr1 ib rbase vss rppd w=1u l=15.07u
-xrer1 remit vss vss rsil w=2u l=6.97u
+xqr1i ib rbase remit vss npn13G2 Nx=1
+xqr1j ib rbase remit vss npn13G2 Nx=1
+xqr1k ib rbase remit vss npn13G2 Nx=1
+xqr1l ib rbase remit vss npn13G2 Nx=1
+xqr1m ib rbase remit vss npn13G2 Nx=1
+xqr1n ib rbase remit vss npn13G2 Nx=1
+xqr1o ib rbase remit vss npn13G2 Nx=1
+xqr1p ib rbase remit vss npn13G2 Nx=1
+xrbr1 ib rbase vss rppd w=1u l=7.4u
+xrer1 remit vss vss rsil w=2u l=2.83u
 
 * load, in series with L1 outside the core
 * 420 ohm drops 0.31 V, which leaves Vcb of q1 at -0.14 V at slow_cold
