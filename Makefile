@@ -10,7 +10,7 @@ CROSSINGS := slow_cold_hivdd fast_hot_lovdd slow_fastrc_hot slow_fastrc_cold fas
 KLAYOUT ?= klayout
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all typical test unit signoff pending layout layout-png noise-shares kit-rules crossings
+.PHONY: all typical test unit signoff pending layout layout-png wiring noise-shares kit-rules crossings
 
 all: typical
 
@@ -48,6 +48,10 @@ layout:
 # the picture of the core in doc/, drawn from the GDS
 layout-png: layout
 	$(KLAYOUT) -zz -rd gds=build/gds/hohband_core.gds -rd png=doc/hohband_core.png -r layout/plot.py
+
+# extracted wiring of the rf nets, from the netlist of the last signoff run
+wiring:
+	$(SYSTEM_PYTHON) layout/wiring.py build/signoff/hohband/netlists/hohband_core.spice rfin emit n1 n2 c3 rfout
 
 # shares of the noise factor by device group, on the schematic
 noise-shares:
