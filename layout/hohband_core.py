@@ -161,8 +161,11 @@ def capacitor(block, device, x, y):
 # its centre unit and the left half again in mirror image, so every device is centred on the row
 MIRROR_HALF = '12 0 12 4 12 0 2 12 0 4 12 0 12'
 MIRROR_CENTRE = '1'
-OUTPUT_HALF = '2 1 3 2 0 1 2 3 2 1 3 2 1 2 3 1 2 0 3 2 1 2 3 1 2'
-OUTPUT_CENTRES = ['1', '3']
+OUTPUT_OUTER = '1 2 3 1 2 1 2 3 1 0 2 1 1 3 2 1 2 1 3 2 1'
+OUTPUT_MIDDLE = '1 2 3 1 0 2 1 1 3 2 1 1 2 3 1 0 2 1 1 3 2 1'
+
+# pmos rows, bottom to top, with the outer two alike to centre every output on the middle row in y too
+OUTPUT_ROWS = [(OUTPUT_OUTER, '1'), (OUTPUT_MIDDLE, '3'), (OUTPUT_OUTER, '1')]
 
 # switch and cascode columns, left to right, by leg
 LEG_COLUMNS = [('0', 209.0), ('12', 227.0), ('4', 255.0), ('2', 266.0), ('1', 273.4)]
@@ -295,28 +298,36 @@ def draw_bias(layout):
     block.device('ptap1', {'w': '88u', 'l': '1u'}, 208.0, base + 11.2)
     block.rect('Metal1', 208.0, base + 11.36, block.width - RING, base + 12.04)
 
-    # pmos rows: gates on the outer edges, sources into the vdd bar between the rows
-    rows = [mirrored(OUTPUT_HALF, centre) for centre in OUTPUT_CENTRES]
+    # pmos rows: the lower two share the vdd bar between them, and the top row has its own above it
+    rows = [mirrored(half, centre) for half, centre in OUTPUT_ROWS]
     outputs = ['0', '1', '2', '3']
     for name in outputs:
         assert 2 * sum(row.count(name) for row in rows) == int(parts['xmp' + name]['params']['ng']), name
-    lower, upper = 12.0, 27.1
-    bar = (lower + 12.75, lower + 14.85)
-    block.rect('Metal1', 6.0, bar[0], 206.5, bar[1])
-    drains = {}
-    for index, (row, y, side) in enumerate(zip(rows, (lower, upper), (-1, 1))):
+    widest = max(len(row) for row in rows)
+    exits = {'1': (19.0, 27.0), '2': (161.0, 169.0), '3': (176.0, 184.0)}
+    drains = []
+    bars = []
+    dummies = []
+    spans = []
+    gate_lines = []
+    for row, y, side in zip(rows, (12.0, 27.1, 42.2), (-1, 1, -1)):
+        bar = (y + 12.75, y + 14.85) if side < 0 else (y - 2.35, y - 0.25)
+        if bar not in bars:
+            bars.append(bar)
+        source = bar[1] if side < 0 else bar[0]
         rails = {}
         for number, name in enumerate(outputs):
             offset = 0.5 + 3.2 * number
             rails[name] = (y + offset, y + offset + 2.0) if side < 0 else (y + 10.5 - offset, y + 12.5 - offset)
-        drains[index] = rails
+        drains.append(rails)
 
+        # shorter rows start half a unit further right for each unit they lack
         units = []
-        ends = [Transistor(block, parts['xmp0'], 1, 6.0, y)]
+        ends = [Transistor(block, parts['xmp0'], 1, 16.5 + 1.75 * (widest - len(row)), y)]
         x = ends[0].right + 0.44
         for name in row:
             fet = Transistor(block, parts['xmp' + name], 2, x, y)
-            fet.strips_to(block, fet.strips[0::2], bar[1] if side < 0 else bar[0])
+            fet.strips_to(block, fet.strips[0::2], source)
             fet.gate_bar(block, side)
             middle = sum(fet.strips[1]) / 2
             y1, y2 = rails[name]
@@ -325,17 +336,27 @@ def draw_bias(layout):
             units.append(fet)
             x += 3.5
         ends.append(Transistor(block, parts['xmp0'], 1, x, y))
+        dummies.extend(ends)
+        spans.append((units[0].left, units[-1].right))
         edge = y - 0.7 if side < 0 else y + 12.78
+        gate_lines.append((edge, edge + 0.42))
         block.rect('Metal1', units[0].gates[0][0] - 0.1, edge, 195.0, edge + 0.42)
         block.stack('Metal1', 'Metal3', 194.0, edge, 195.0, edge + 0.42)
-        for name, (y1, y2) in rails.items():
-            block.rect('Metal2', units[0].left + 1.38, y1, 193.0 if name == '0' else units[-1].right - 1.38, y2)
         block.rect('pSD', ends[0].left - 0.18, y - (0.9 if side < 0 else 0.3),
                    ends[1].right + 0.18, y + (12.8 if side < 0 else 13.4))
 
+        # drain rails run on to the exits that lie beyond a short row
+        left, right = units[0].left + 1.38, units[-1].right - 1.38
+        for name, (y1, y2) in rails.items():
+            if name == '0':
+                block.rect('Metal2', left, y1, 193.0, y2)
+            else:
+                middle = sum(exits[name]) / 2
+                block.rect('Metal2', min(left, middle - 1.5), y1, max(right, middle + 1.5), y2)
+
         # dummies, gate contacted under the vdd bar
         for fet in ends:
-            fet.strips_to(block, fet.strips, bar[1] if side < 0 else bar[0])
+            fet.strips_to(block, fet.strips, source)
             (x1, x2), = fet.gates
             middle = (x1 + x2) / 2
             if side < 0:
@@ -345,15 +366,20 @@ def draw_bias(layout):
                 block.rect('GatPoly', x1, fet.bottom - 0.6, x2, fet.bottom)
                 block.rect('Cont', middle - 0.08, fet.bottom - 0.46, middle + 0.08, fet.bottom - 0.3)
 
-    # one well for both rows, tied along the vdd bar
-    block.rect('NWell', ends[0].left - 1.0, lower - 1.0, ends[1].right + 1.5, upper + 13.9)
-    block.device('ntap1', {'w': '%gu' % (units[-1].right - units[0].left), 'l': '1u'}, units[0].left, lower + 13.3)
+    # one well for every row, tied along each vdd bar
+    lower, top = 12.0, bars[-1][1]
+    left, right = min(fet.left for fet in dummies), max(fet.right for fet in dummies)
+    block.rect('NWell', left - 1.0, lower - 1.0, right + 1.5, top + 0.45)
+    first, last = min(span[0] for span in spans), max(span[1] for span in spans)
+    for bar in bars:
+        block.rect('Metal1', left, bar[0], 206.5, bar[1])
+        block.device('ntap1', {'w': '%gu' % (last - first), 'l': '1u'}, first, bar[0] + 0.55)
 
-    # pgate from both rows, the resistor and the cascodes
-    block.rect('Metal3', 194.0, lower - 0.7, 195.0, upper + 13.2)
+    # pgate from every row, the resistor and the cascodes
+    block.rect('Metal3', 194.0, min(gate_lines)[0], 195.0, max(gate_lines)[1])
     block.rect('Metal3', 194.0, base + 9.0, LEG_COLUMNS[-1][1] + 1.3, base + 10.0)
 
-    # rppd from pgate down to x0, which joins the diode's drains of both rows
+    # rppd from pgate down to x0, which joins the diode's drains of every row
     length = size(parts['xrd']['params']['l'])
     block.device('rppd', dimensions(parts['xrd']), 192.0, 14.6)
     x0 = drains[0]['0']
@@ -361,27 +387,29 @@ def draw_bias(layout):
     block.vias(VIAS[0], 192.0, x0[0], 193.0, 14.1)
     block.rect('Metal1', 192.0, 14.6 + length + 0.13, 195.0, 14.6 + length + 1.13)
     block.stack('Metal1', 'Metal3', 194.0, 14.6 + length + 0.13, 195.0, 14.6 + length + 1.13)
-    block.rect('Metal3', 190.0, x0[0], 191.0, drains[1]['0'][1])
-    block.vias(VIAS[1], 190.0, x0[0], 191.0, x0[1])
-    block.vias(VIAS[1], 190.0, drains[1]['0'][0], 191.0, drains[1]['0'][1])
+    block.rect('Metal3', 190.0, x0[0], 191.0, drains[-1]['0'][1])
+    for rails in drains:
+        block.vias(VIAS[1], 190.0, rails['0'][0], 191.0, rails['0'][1])
 
-    # outputs: rows joined on metal3, then up to topmetal1 tabs on the top edge
-    exits = {'1': (19.0, 27.0), '2': (161.0, 169.0), '3': (176.0, 184.0)}
+    # outputs: rows joined on metal3, then up to topmetal1 from the two upper rows
     for name, (x1, x2) in exits.items():
-        low, high = drains[0][name], drains[1][name]
         middle = (x1 + x2) / 2
-        block.rect('Metal3', middle - 1.5, low[0], middle + 1.5, high[1])
-        block.vias(VIAS[1], middle - 1.5, low[0], middle + 1.5, low[1])
-        block.stack('Metal2', 'TopMetal1', x1, high[0], x2, high[1])
+        block.rect('Metal3', middle - 1.5, drains[0][name][0], middle + 1.5, drains[-1][name][1])
+        block.vias(VIAS[1], middle - 1.5, drains[0][name][0], middle + 1.5, drains[0][name][1])
+        for rails in drains[1:]:
+            block.stack('Metal2', 'TopMetal1', x1, rails[name][0], x2, rails[name][1])
     block.port('i1', 'TopMetal1', 19.0, drains[1]['1'][0], 27.0, block.height)
     block.port('i2', 'TopMetal1', 161.0, drains[1]['2'][0], 169.0, block.height)
     block.rect('TopMetal1', 176.0, drains[1]['3'][0], 184.0, 64.0)
     block.rect('TopMetal1', 176.0, 58.0, 240.0, 64.0)
     block.port('i3', 'TopMetal1', 230.0, 58.0, 240.0, block.height)
 
-    # vdd from the strap to the source bar and the gates of the two fixed switches
+    # vdd from the strap to the source bars and the gates of the two fixed switches
+    # The stack ends well under the i3 tab at y 58 to keep its topmetal1 clear of the tab.
+    # The top bar reaches it on metal1 alone.
     block.port('vdd', 'TopMetal2', 196.5, base + 0.7, 206.5, block.height)
-    block.stack('Metal1', 'TopMetal2', 197.0, bar[0], 206.0, bar[1])
+    block.rect('Metal1', 197.0, bars[0][0], 206.0, bars[-1][1])
+    block.stack('Metal1', 'TopMetal2', 197.0, bars[0][0], 206.0, 52.0)
     block.stack('Metal4', 'TopMetal2', 197.0, base + 0.7, 206.0, base + 3.2)
     block.rect('Metal4', 197.0, base + 1.7, gates['vdd'] + 0.5, base + 2.7)
 
