@@ -673,51 +673,62 @@ def draw_input(layout):
     block = Block(layout, 'hohband_input', 128.0, 100.0)
     block.ring()
 
-    # 8 x 3 array, the references in the middle row
+    # 8 x 4 array, q1 in the outer rows and the references in the two middle rows
     q1, qr1 = named(parts, 'xq1'), named(parts, 'xqr1')
     left, bottom = 57.0, 7.5
     last = left + 7 * HBT_PITCH[0]
-    rows = [bottom, bottom + HBT_PITCH[1], bottom + 2 * HBT_PITCH[1]]
-    hbt_rows(block, [q1[:8], qr1, q1[8:]], left, bottom)
+    rows = [bottom + index * HBT_PITCH[1] for index in range(4)]
+    hbt_rows(block, [q1[:8], qr1[:8], qr1[8:], q1[8:]], left, bottom)
     first_edge, last_edge = left - 0.925, last + 0.925
     columns = [left + index * HBT_PITCH[0] for index in range(8)]
     bus = last + 3.6
 
     # q1 rails: emitters to the left, collectors and bases to the right
-    for y in (rows[0], rows[2]):
+    for y in (rows[0], rows[3]):
         emitter_stacks(block, y, columns, 51.4, last_edge)
         collector_rail(block, y, first_edge, bus + 1.0)
         collector_tap(block, y, bus, bus + 1.0)
     rb1 = 33.0 + size(parts['xrb1']['params']['l']) + 0.13
-    rbr1 = 25.0 + size(parts['xrbr1']['params']['l']) + 0.13
-    base_rail(block, rows[0], left - 3.35, bus + 3.6, lower=rb1)
-    base_rail(block, rows[2], left - 3.35, bus + 3.6)
+    base_rail(block, rows[0], left - 3.35, bus + 5.6, lower=rb1)
+    base_rail(block, rows[3], left - 3.35, bus + 5.6)
 
-    # qr1 rails, all to the left
-    y = rows[1]
-    emitter_rail(block, y, 44.0, last_edge)
-    collector_rail(block, y, 22.0, last_edge)
-    base_rail(block, y, left - 3.35, last_edge + 0.05, lower=rbr1)
+    # qr1 rails to the left, onto metal3 columns for ib, rbase and remit
+    rbase = 25.0 + size(parts['xrbr1']['params']['l']) + 0.13
+    remit = 44.0
+    for y in rows[1:3]:
+        emitter_rail(block, y, remit, last_edge)
+        collector_rail(block, y, 22.0, last_edge)
+        base_rail(block, y, left - 3.35, last_edge + 0.05, lower=rbase)
+        block.rect('Metal1', 22.0, y + 1.01, 24.0, y + 1.5)
+        block.stack('Metal1', 'Metal3', 22.0, y + 1.01, 24.0, y + 1.5)
+        block.stack('Metal1', 'Metal3', rbase, y - 2.6, rbase + 1.0, y - 1.02)
+        block.vias(VIAS[1], remit, y - 0.785, remit + 2.0, y + 0.77)
+    block.rect('Metal3', rbase, rows[1] - 2.6, rbase + 1.0, rows[2] - 1.03)
+    block.rect('Metal3', remit, rows[1] - 0.785, remit + 2.0, rows[2] + 0.77)
 
     # emitter bus up to the top plate of cin
-    block.rect('Metal3', 51.4, rows[0] - 0.785, 54.4, 35.0)
+    block.rect('Metal4', 51.4, rows[0] - 0.785, 54.4, 35.0)
+    block.stack('Metal3', 'Metal4', 51.4, rows[0] - 0.785, 54.4, rows[0] + 0.77)
     block.stack('Metal3', 'TopMetal1', 51.4, 31.0, 54.4, 35.0)
     block.rect('TopMetal1', 51.4, 31.0, 54.4, 40.0)
 
     # collector bus, out leaves on topmetal1 toward the gain stage
-    block.rect('Metal3', bus, rows[0] + 1.01, bus + 1.0, rows[2] + 1.6)
+    block.rect('Metal3', bus, rows[0] + 1.01, bus + 1.0, rows[3] + 1.6)
     block.stack('Metal3', 'TopMetal1', bus - 0.5, 6.5, bus + 1.5, 9.0)
     block.port('out', 'TopMetal1', bus - 0.5, 6.5, block.width, 9.0)
 
-    # base bus up to the top plate of cb1
-    block.rect('Metal1', bus + 1.6, rows[0] - 2.6, bus + 3.6, 35.5)
-    block.rect('Metal2', bus + 1.6, rows[0] - 2.6, bus + 3.6, 35.5)
-    block.stack('Metal1', 'TopMetal1', bus + 1.1, 31.0, bus + 5.1, 35.5)
-    block.rect('TopMetal1', bus + 1.1, 31.0, bus + 5.1, 38.5)
+    # base bus up to the top plate of cb1, clear of the top collector tap
+    block.rect('Metal1', bus + 3.6, rows[0] - 2.6, bus + 5.6, 35.5)
+    block.rect('Metal2', bus + 3.6, rows[0] - 2.6, bus + 5.6, 35.5)
+    block.stack('Metal1', 'TopMetal1', bus + 3.6, 31.0, bus + 7.1, 35.5)
+    block.rect('TopMetal1', bus + 3.6, 31.0, bus + 7.1, 38.5)
 
-    # substrate tie above the array, tied to the left ring
-    block.device('ptap1', {'w': '%gu' % (bus - 5.0), 'l': '1u'}, 4.0, 28.5)
-    block.rect('Metal1', RING, 28.7, bus + 0.9, 29.3)
+    # substrate tie along the top of the array, tied to the right ring
+    # It covers the upper two rows for LU.b and the bottom ring the lower two. Its pSD overlaps
+    # that of the array by 10 nm, because a narrower gap between the two is a pSD.b error.
+    tie = rows[3] + 3.8
+    block.device('ptap1', {'w': '%gu' % (bus - 1.0 - remit), 'l': '1u'}, remit, tie)
+    block.rect('Metal1', bus - 2.0, tie + 0.5, block.width - RING, tie + 0.97)
 
     # dc block cin, bottom plate on rfin
     cin = capacitor(block, parts['xcin'], 4.5, 38.5)
@@ -734,11 +745,9 @@ def draw_input(layout):
     block.stack('Metal3', 'Metal5', block.width - RING + 0.1, cb1[1] - 0.6, block.width - 0.6, cb1[3] + 0.6, inset=0.15)
 
     # ib bus left of the array, with the port on the bottom edge
-    block.rect('Metal3', 22.0, 2.75, 24.0, 17.0)
+    block.rect('Metal3', 22.0, 2.75, 24.0, rows[2] + 1.5)
     block.stack('Metal3', 'TopMetal1', 21.0, 2.75, 25.0, 5.0)
     block.port('ib', 'TopMetal1', 21.0, 0.0, 25.0, 5.0)
-    block.rect('Metal1', 22.0, rows[1] + 1.01, 24.0, 17.0)
-    block.stack('Metal1', 'Metal3', 22.0, rows[1] + 1.01, 24.0, 17.0)
 
     # rb1 from ib to the base rail of the lower row
     resistor(block, parts['xrb1'], 33.0, 6.2, rotation=3)
@@ -751,11 +760,12 @@ def draw_input(layout):
     block.stack('Metal1', 'Metal3', 22.0, 13.22, 24.0, 14.18)
 
     # rer1 from the reference emitters up to the substrate tie
-    length = resistor(block, parts['xrer1'], 44.0, 17.5)
-    block.rect('Metal2', 44.0, rows[1] - 0.785, 46.0, 17.43)
-    block.rect('Metal1', 44.0, 17.0, 46.0, 17.43)
-    block.vias(VIAS[0], 44.0, 17.0, 46.0, 17.43)
-    block.rect('Metal1', 44.0, 17.5 + length + 0.07, 46.0, 29.3)
+    start = rows[2] + 2.0
+    length = resistor(block, parts['xrer1'], remit, start)
+    block.rect('Metal2', remit, rows[2] - 0.785, remit + 2.0, start - 0.07)
+    block.rect('Metal1', remit, start - 0.5, remit + 2.0, start - 0.07)
+    block.vias(VIAS[0], remit, start - 0.5, remit + 2.0, start - 0.07)
+    block.rect('Metal1', remit, start + length + 0.07, remit + 2.0, tie + 0.8)
 
     # r1 from vddf down to peak
     length = resistor(block, parts['xr1'], 119.0, 16.0)
