@@ -673,61 +673,63 @@ def draw_input(layout):
     block = Block(layout, 'hohband_input', 128.0, 100.0)
     block.ring()
 
-    # 8 x 4 array, q1 in the outer rows and the references in the two middle rows
+    # 8 x 4 array, the references in the outer rows and q1 in the two middle rows
     q1, qr1 = named(parts, 'xq1'), named(parts, 'xqr1')
-    left, bottom = 57.0, 7.5
+    left, bottom = 57.0, 6.5
     last = left + 7 * HBT_PITCH[0]
     rows = [bottom + index * HBT_PITCH[1] for index in range(4)]
-    hbt_rows(block, [q1[:8], qr1[:8], qr1[8:], q1[8:]], left, bottom)
+    hbt_rows(block, [qr1[:8], q1[:8], q1[8:], qr1[8:]], left, bottom)
     first_edge, last_edge = left - 0.925, last + 0.925
     columns = [left + index * HBT_PITCH[0] for index in range(8)]
     bus = last + 3.6
 
     # q1 rails: emitters to the left, collectors and bases to the right
-    for y in (rows[0], rows[3]):
+    rb1 = 25.0 + size(parts['xrb1']['params']['l']) + 0.13
+    for y in rows[1:3]:
         emitter_stacks(block, y, columns, 51.4, last_edge)
+        block.stack('Metal3', 'Metal4', 51.4, y - 0.785, 54.4, y + 0.77)
         collector_rail(block, y, first_edge, bus + 1.0)
         collector_tap(block, y, bus, bus + 1.0)
-    rb1 = 33.0 + size(parts['xrb1']['params']['l']) + 0.13
-    base_rail(block, rows[0], left - 3.35, bus + 5.6, lower=rb1)
-    base_rail(block, rows[3], left - 3.35, bus + 5.6)
+    base_rail(block, rows[1], left - 3.35, bus + 5.6, lower=rb1)
+    base_rail(block, rows[2], left - 3.35, bus + 5.6)
 
-    # qr1 rails to the left, onto metal3 columns for ib, rbase and remit
-    rbase = 25.0 + size(parts['xrbr1']['params']['l']) + 0.13
-    remit = 44.0
-    for y in rows[1:3]:
+    # qr1 rails to the left, onto metal3 columns for rbase and remit
+    remit, rbase = 44.0, 47.0
+    rbr1 = 25.0 + size(parts['xrbr1']['params']['l']) + 0.13
+    for y, lower in ((rows[0], rbase), (rows[3], rbr1)):
         emitter_rail(block, y, remit, last_edge)
         collector_rail(block, y, 22.0, last_edge)
-        base_rail(block, y, left - 3.35, last_edge + 0.05, lower=rbase)
+        base_rail(block, y, left - 3.35, last_edge + 0.05, lower=lower)
         block.rect('Metal1', 22.0, y + 1.01, 24.0, y + 1.5)
         block.stack('Metal1', 'Metal3', 22.0, y + 1.01, 24.0, y + 1.5)
         block.stack('Metal1', 'Metal3', rbase, y - 2.6, rbase + 1.0, y - 1.02)
         block.vias(VIAS[1], remit, y - 0.785, remit + 2.0, y + 0.77)
-    block.rect('Metal3', rbase, rows[1] - 2.6, rbase + 1.0, rows[2] - 1.03)
-    block.rect('Metal3', remit, rows[1] - 0.785, remit + 2.0, rows[2] + 0.77)
+    block.rect('Metal3', rbase, rows[0] - 2.6, rbase + 1.0, rows[3] - 1.02)
+    block.rect('Metal3', remit, rows[0] - 0.785, remit + 2.0, rows[3] + 0.77)
 
-    # emitter bus up to the top plate of cin
-    block.rect('Metal4', 51.4, rows[0] - 0.785, 54.4, 35.0)
-    block.stack('Metal3', 'Metal4', 51.4, rows[0] - 0.785, 54.4, rows[0] + 0.77)
-    block.stack('Metal3', 'TopMetal1', 51.4, 31.0, 54.4, 35.0)
+    # emitter bus on metal4 up to the top plate of cin, over the upper reference row
+    block.rect('Metal4', 51.4, rows[1] - 0.785, 54.4, 35.0)
+    block.stack('Metal4', 'TopMetal1', 51.4, 31.0, 54.4, 35.0)
     block.rect('TopMetal1', 51.4, 31.0, 54.4, 40.0)
 
     # collector bus, out leaves on topmetal1 toward the gain stage
-    block.rect('Metal3', bus, rows[0] + 1.01, bus + 1.0, rows[3] + 1.6)
+    block.rect('Metal3', bus, 6.5, bus + 1.0, rows[2] + 1.6)
     block.stack('Metal3', 'TopMetal1', bus - 0.5, 6.5, bus + 1.5, 9.0)
     block.port('out', 'TopMetal1', bus - 0.5, 6.5, block.width, 9.0)
 
-    # base bus up to the top plate of cb1, clear of the top collector tap
-    block.rect('Metal1', bus + 3.6, rows[0] - 2.6, bus + 5.6, 35.5)
-    block.rect('Metal2', bus + 3.6, rows[0] - 2.6, bus + 5.6, 35.5)
-    block.stack('Metal1', 'TopMetal1', bus + 3.6, 31.0, bus + 7.1, 35.5)
-    block.rect('TopMetal1', bus + 3.6, 31.0, bus + 7.1, 38.5)
+    # base bus up to the top plate of cb1, 2.6 um clear of the collector bus
+    lift = rows[3] + 4.0
+    block.rect('Metal1', bus + 3.6, rows[1] - 2.6, bus + 5.6, lift)
+    block.rect('Metal2', bus + 3.6, rows[1] - 2.6, bus + 5.6, lift)
+    block.stack('Metal1', 'TopMetal1', bus + 3.6, lift - 4.5, bus + 7.1, lift)
+    block.rect('TopMetal1', bus + 3.6, lift - 4.5, bus + 7.1, 38.5)
 
     # substrate tie along the top of the array, tied to the right ring
-    # It covers the upper two rows for LU.b and the bottom ring the lower two. Its pSD overlaps
-    # that of the array by 10 nm, because a narrower gap between the two is a pSD.b error.
+    # It holds the upper two rows within LU.b, the bottom ring the lower two. It starts right of
+    # cin to keep vss off the rfin plate, and its pSD overlaps the array's by 10 nm because a
+    # narrower gap is a pSD.b error.
     tie = rows[3] + 3.8
-    block.device('ptap1', {'w': '%gu' % (bus - 1.0 - remit), 'l': '1u'}, remit, tie)
+    block.device('ptap1', {'w': '%gu' % (bus - 65.0), 'l': '1u'}, 64.0, tie)
     block.rect('Metal1', bus - 2.0, tie + 0.5, block.width - RING, tie + 0.97)
 
     # dc block cin, bottom plate on rfin
@@ -745,27 +747,24 @@ def draw_input(layout):
     block.stack('Metal3', 'Metal5', block.width - RING + 0.1, cb1[1] - 0.6, block.width - 0.6, cb1[3] + 0.6, inset=0.15)
 
     # ib bus left of the array, with the port on the bottom edge
-    block.rect('Metal3', 22.0, 2.75, 24.0, rows[2] + 1.5)
+    block.rect('Metal3', 22.0, 2.75, 24.0, rows[3] + 1.5)
     block.stack('Metal3', 'TopMetal1', 21.0, 2.75, 25.0, 5.0)
     block.port('ib', 'TopMetal1', 21.0, 0.0, 25.0, 5.0)
 
-    # rb1 from ib to the base rail of the lower row
-    resistor(block, parts['xrb1'], 33.0, 6.2, rotation=3)
-    block.rect('Metal1', 22.0, 5.22, 33.0 - 0.13, 6.18)
-    block.stack('Metal1', 'Metal3', 22.0, 5.22, 24.0, 6.18)
+    # rb1 from ib to the lower q1 base rail, rbr1 from ib to the upper reference base rail
+    for name, y in (('xrb1', rows[1] - 1.3), ('xrbr1', rows[3] - 1.3)):
+        resistor(block, parts[name], 25.0, y, rotation=3)
+        block.rect('Metal1', 22.0, y - 0.98, 25.0 - 0.13, y - 0.02)
+        block.stack('Metal1', 'Metal3', 22.0, y - 0.98, 24.0, y - 0.02)
 
-    # rbr1 from ib to the reference base rail
-    resistor(block, parts['xrbr1'], 25.0, 14.2, rotation=3)
-    block.rect('Metal1', 22.0, 13.22, 25.0 - 0.13, 14.18)
-    block.stack('Metal1', 'Metal3', 22.0, 13.22, 24.0, 14.18)
-
-    # rer1 from the reference emitters up to the substrate tie
-    start = rows[2] + 2.0
+    # rer1 from the reference emitters down to the bottom ring
+    start = 3.0
     length = resistor(block, parts['xrer1'], remit, start)
-    block.rect('Metal2', remit, rows[2] - 0.785, remit + 2.0, start - 0.07)
-    block.rect('Metal1', remit, start - 0.5, remit + 2.0, start - 0.07)
-    block.vias(VIAS[0], remit, start - 0.5, remit + 2.0, start - 0.07)
-    block.rect('Metal1', remit, start + length + 0.07, remit + 2.0, tie + 0.8)
+    top = start + length + 0.07
+    block.rect('Metal1', remit, RING, remit + 2.0, start - 0.07)
+    block.rect('Metal1', remit, top, remit + 2.0, top + 0.43)
+    block.vias(VIAS[0], remit, top, remit + 2.0, top + 0.43)
+    block.rect('Metal2', remit, top, remit + 2.0, rows[0] + 0.77)
 
     # r1 from vddf down to peak
     length = resistor(block, parts['xr1'], 119.0, 16.0)
