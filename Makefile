@@ -10,7 +10,7 @@ CROSSINGS := slow_cold_hivdd fast_hot_lovdd slow_fastrc_hot slow_fastrc_cold fas
 KLAYOUT ?= klayout
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all typical test unit signoff pending layout layout-png wiring noise-shares kit-rules crossings
+.PHONY: all typical test unit signoff bias-spread pending layout layout-png wiring noise-shares kit-rules crossings
 
 all: typical
 
@@ -21,7 +21,7 @@ typical: layout
 	    cat build/signoff/hohband.sim.$$bench/spec/table.md; echo; \
 	done
 
-test: unit kit-rules signoff pending
+test: unit kit-rules signoff bias-spread pending
 
 $(PYTHON): tests/requirements.txt
 	$(SYSTEM_PYTHON) -m venv $(VENV)
@@ -36,6 +36,11 @@ unit: $(PYTHON)
 # the sign-off exits 1 on SIGNOFF FAIL and 2 on SIGNOFF ERROR
 signoff: layout
 	@set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
+
+# the spread of the stage currents on the schematic, which stands in for the extracted run of
+# bias_q2_mismatch while the extracted netlist merges the four instances of Q2 (signoff/pending)
+bias-spread: layout
+	$(SIGNOFF) sim $(CONFIG) sparam --corner tt --schematic
 
 pending:
 	@echo "open items (signoff/pending):"
