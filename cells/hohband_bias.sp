@@ -27,7 +27,7 @@ xmc4 pgate ibias s4 vss sg13_lv_nmos w=32u l=0.5u ng=8
 
 * pmos diode, 8 units of 12.5 uA
 * The resistor drops about 0.16 V, so the diode works near 0.3 V of drain voltage, the middle
-* of the outputs' range (0.19 V at slow_cold, 0.6 V at fast_hot).
+* of the outputs' range (0.15 to 0.24 V at slow_cold, 0.5 to 0.6 V at fast_hot).
 xmp0 x0 pgate vdd vdd sg13_lv_pmos w=200u l=1u ng=16 ; unit 25u/1u, vdsat under 0.1 V, 1 um keeps the gate small for a fast start
 xrd pgate x0 vss rppd w=1u l=5.92u ; 1.6 kohm
 

@@ -28,7 +28,7 @@ Drain voltages of the trim mirror
    The first NMOS mirror had the switches alone in its legs, so the leg drains sat near 0.75 V against 0.36 V in the input diode. The drain sensitivity of the lv NMOS gave +10% at tt and +17% at the fast corners. Cascodes biased from IBIAS now hold every mirror drain at the same 0.2 to 0.3 V, with an always-on replica switch in the input branch and in the 12-unit leg.
 
 Headroom of the PMOS outputs
-   With a plain PMOS diode its drain sat near 0.5 V while the outputs had 0.19 V of headroom at slow_cold, which gave -3.5 to -4.6%. A 3.2 kohm rppd in the diode moves its drain to about 0.3 V, the middle of the outputs' range. A series PMOS in the diode could not do the same in weak inversion without a width hundreds of times larger.
+   With a plain PMOS diode its drain sat near 0.5 V while the outputs had 0.19 V of headroom at slow_cold, which gave -3.5 to -4.6%. A 3.2 kohm rppd in the diode moves its drain to about 0.3 V, the middle of the outputs' range. Since the diode runs at 100 uA the rppd is 1.6 kohm. A series PMOS in the diode could not do the same in weak inversion without a width hundreds of times larger.
 
 Power-up settling
    In ``signoff run`` the pulse bench shows the supply current settling to 1% in 234 to 261 ns after the 100 ns supply ramp. The PMOS mirror's gate node carries about 35 pF and is charged from 50 uA. In the mirror's own testbench, when the reference current was applied before VDD rose, IBIAS went to 5 V through the bench's 1 Mohm and i3 overshot for about 200 ns. The benches ramp the reference with VDD. Those settling times were measured against the supply current from 300 to 400 ns, before the bias had settled (6.40 mA at tt against 7.32 mA after 700 ns), and the pulse bench now takes the final current from 600 to 700 ns, which gives 342 to 408 ns.
@@ -39,7 +39,7 @@ Margins and matching
 The notes in this section come from ``signoff sim`` of the sparam, noise and pulse benches, one corner at a time on the schematic, with the bottom plates of Cin and Cout in the wiring estimates of RFIN and RFOUT. Figures at slow_hot are the noise figure's worst point of the band, which is 6.1 GHz in every case below.
 
 Spread of the stage currents
-   Over 30 mismatch samples at tt the first cut gave a sigma of 8.9% on Ic1 and 8.7% on Ic2. The kit draws one area factor per npn13G2 instance, with a sigma of 10% whatever its Nx, so Q1 as two instances of Nx = 8 could not average it. Q1 is now 16 instances of Nx = 1 with eight reference instances of Nx = 1 among them at the same current density (i1 of 362.5 uA, a ratio of 1 to 2). Q2 is four instances with two references (i2 of 500 uA), and Re2 was raised from 34 to 50 ohm, so its 50 mV of DC drop reduces the effect of the area spread on Ic2 to about a third. With these, sigma over mean is 2.7% for Ic1 and 2.4% for Ic2 over 30 samples at tt (rows bias_q1_mismatch and bias_q2_mismatch).
+   Over 30 mismatch samples at tt the first cut gave a sigma of 8.9% on Ic1 and 8.7% on Ic2. The kit draws one area factor per npn13G2 instance, with a sigma of 10% whatever its Nx, so Q1 as two instances of Nx = 8 could not average it. Q1 became 16 instances of Nx = 1 with eight reference instances of Nx = 1 among them at the same current density (i1 of 362.5 uA, a ratio of 1 to 2). Q2 became four instances with two references (i2 of 500 uA), and Re2 was raised from 34 to 50 ohm, so its 50 mV of DC drop reduces the effect of the area spread on Ic2 to about a third. On the schematic, sigma over mean was then 2.7% for Ic1 and 2.4% for Ic2 over 30 samples at tt (rows bias_q1_mismatch and bias_q2_mismatch). The extracted core later gave 3.2% on Ic1, see the next section.
 
 Noise figure margin at slow_hot
    The first cut gave 5.34 dB at slow_hot, and the target before drawing is 5.0 dB. Each attempt is listed with its result at slow_hot.
@@ -51,7 +51,37 @@ Noise figure margin at slow_hot
    #. With Q2 as four instances, Re2 of 50 ohm, Ce2 of 38 um sides and L1 of 6 nH, the noise figure is 4.98 dB at slow_hot, the ripple 2.40 dB, and mean plus three sigma over 30 samples at slow_hot 5.15 dB.
 
 Slow start of the bias
-   The pulse bench took the supply current at 300 to 400 ns, while at tt it still rose until about 480 ns. The PMOS mirror's gate carried about 35 pF of 2 um gates and was charged through the diode's 50 uA, and the NMOS cascodes put about 8 pF of 2 um gates on IBIAS. The PMOS devices now have 1 um gates, the cascodes 0.5 um gates, and each leg unit of the NMOS mirror is two input fingers, so the PMOS diode runs at 100 uA. The supply current then settles to 1% of its final value 109 ns after the ramp at tt, 135 ns at slow_cold and 92 ns at fast_cold. Note that the larger i1 and i2 took the PMOS widths back up, so the gate still carries about 16 pF.
+   The pulse bench took the supply current at 300 to 400 ns, while at tt it still rose until about 480 ns. The PMOS mirror's gate carried about 35 pF of 2 um gates and was charged through the diode's 50 uA, and the NMOS cascodes put about 8 pF of 2 um gates on IBIAS. The PMOS devices now have 1 um gates, the cascodes 0.5 um gates, and each leg unit of the NMOS mirror is two input fingers, so the PMOS diode runs at 100 uA. The supply current then settles to 1% of its final value 109 ns after the ramp at tt, 135 ns at slow_cold and 92 ns at fast_cold. Note that the larger i1 and i2 took the PMOS widths back up. With i1 of 725 uA the PMOS gates add up to 3,275 um of 1 um width, and on the extracted core the supply current settles 124 ns after the ramp at tt and 147 ns at slow_cold, the slowest corner (row power_up).
+
+Extracted core
+--------------
+
+The notes in this section come from ``signoff sim`` and ``signoff run`` of signoff/hohband.toml once hohband_core was drawn, so every bench ran on the extracted core (capacitance only) with the coils around it.
+
+Noise figure and flatness after extraction
+   The first run on the extracted core gave a noise figure of 5.67 dB and a ripple of S21 of 3.08 dB at slow_hot, against 5.5 and 3 dB. The drawn wiring is well above the schematic's estimates on the emitter node, n1 and n2 (table below), and the gain at 6.1 GHz fell. The coils outside the core were retuned on the extracted netlist at slow_hot. LP from 3 to 10 nH gave 5.55 dB and 2.81 dB, because n2 carries 42 fF of wiring and the top plate of Cc2. L1 from 6 to 14 nH then gave 5.01 dB and 2.19 dB (18 nH gave 4.95 dB but 2.94 dB of ripple). LE from 6 to 5 nH, with the emitter resistor of Qr1 following its DC resistance, gave 5.01 dB, 2.09 dB and S11 1.2 dB lower. LE of 4 nH gave 5.22 dB. With the wiring now drawn, L1 peaks n1 where on the schematic it had little effect.
+
+Spread of Ic1 on the extracted core
+   With eight references, sigma over mean of Ic1 was 3.18% over 30 samples at tt on the extracted core, above the 3% row, against 2.7% on the schematic. A run with ideal current sources in place of hohband_bias gave 2.3% on the schematic, so the HBTs take most of the spread and the PMOS mirror about 1.6%. NMOS mirror gates of 8 um in place of 4 um changed nothing, so the NMOS side is not the cause. Qr1 is now 16 instances at the density of Q1 (i1 of 725 uA, 0.44 mW more), drawn as the outer rows of an 8 x 4 array with Q1 in the middle rows. Sigma over mean of Ic1 is now 1.9% on the schematic and 2.6% on the extracted core, where the PMOS mirror is simulated finger by finger.
+
+Q2 merged in the extracted netlist
+   The extracted netlist that signoff simulates holds Q2 as one npn13g2 with nx = 4, although it is drawn as four instances, LVS matches four, and ``signoff extract`` of hohband_gain alone writes four. One instance draws one area factor, so Ic2 spreads by 4.6% over 30 samples on the extracted core, above the 4% row, against 2.4 to 2.8% on the schematic, which has the four instances. Q1, Qr1 and Qr2 keep their instances in the same netlist. The row bias_q2_mismatch is listed as a tool item, and ``make bias-spread`` holds it on the schematic in ``make test``.
+
+Wiring of the drawn core
+   The wiring capacitance of the RF nets, summed by ``make wiring`` from the extracted netlist of ``signoff run signoff/hohband.toml``, is given below beside the estimates that the schematic carried before the core was drawn. The estimates of RFIN and RFOUT include the bottom plates of Cin and Cout. Each figure counts every capacitor on the net, including those to other signal nets.
+
+   ======  ==============  ==============
+   net     estimate (fF)   extracted (fF)
+   ======  ==============  ==============
+   RFIN    52              44.1
+   emit    10              44.4
+   n1      15              29.4
+   n2      15              41.7
+   c3      20              36.4
+   RFOUT   32              32.6
+   ======  ==============  ==============
+
+   About 15 fF of the emitter node is to the base of Q1, which is grounded by Cb1, and 8 fF is the fringe of Cin's top plate. The core is 300 x 300 um (90,000 um2), of which the cap_cmim plates take 39,400 um2 (44%).
 
 Simulation
 ----------

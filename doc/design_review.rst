@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice against the specification before the circuit was built, once with six findings and once with two further cases. Every finding and case that held is in the table below, with the fix and the run that covers it. The results at tt are from ``signoff run signoff/hohband.toml`` on the schematic, with no layout drawn. Where the table names other corners, their figures come from the same run.
+The plan was reviewed against the specification before the circuit was built, once with six findings and once with two further cases, and again after the first cut, with six more (entries 9 to 14), before the core was drawn. Every finding and case that held is in the table below, with the fix and the run that covers it. Unless a row says otherwise, the results are from ``signoff run signoff/hohband.toml`` (``make test``) on the extracted core, at tt, with other corners named where they bind. The review of the first cut proposed a slow loop that sets Ic1 from a ratio of two rppd as one answer to entry 10. Repeated instances were chosen instead, so the architecture has no new loop or block and needed no further review.
 
 .. list-table::
    :header-rows: 1
@@ -11,44 +11,74 @@ The plan was reviewed twice against the specification before the circuit was bui
      - failing case
      - severity
      - fix
-     - run that covers it, result at tt
+     - run that covers it, result
    * - 1
      - The shared VDD closes a loop around the amplifier. n1 follows VDD through R1, stages 2 and 3 amplify it, and Q3 draws its signal current back through LC and the 1 nH package. K from S-parameters cannot show an oscillation inside the block.
      - serious
      - R1 and R2 return to the front rail VDDF behind Rf0 (30 ohm) and Cf0 (10 pF). LC and the mirror stay on VDD.
-     - sparam from 0.1 to 20 GHz with the packaged supply, K 76.8 and B1 0.0123 (B1 0.0086 at fast_cold, where S22 nears 1 at 0.1 GHz behind Cout). pulse quiet window, -48.4 dB (-39.6 dB at slow_cold). sparam repeats the band with an ideal supply, and S21 moves by at most 0.074 dB (0.088 dB over the corners) against 0.5 dB.
+     - sparam from 0.1 to 20 GHz with the packaged supply, K 80.4 and B1 0.0125 (K 44.4 and B1 0.0087 at fast_cold, where S22 nears 1 at 0.1 GHz behind Cout). pulse quiet window, -63.1 dB (-58.9 dB at slow_hot). sparam repeats the band with an ideal supply, and S21 moves by at most 0.033 dB (0.065 dB at slow_hot) against 0.5 dB.
    * - 2
      - Ripple on n1 through R1 is carried by stages 2 and 3 and by the series resistance of LC, which the first ripple budget left out.
      - serious
-     - Low Rb3 with a 4 pF bypass on the Qr3 node, and Cout of 2.5 pF. The high-pass of Cc1 with Rb2 sits near 53 MHz, not 0.5 GHz (see the design notes).
-     - supply, psr_max_db -20.4 dB (-19.0 dB at slow_cold). Ripple, as the highest transfer from 1 to 100 MHz: n1 -0.4 dB, n2 -0.3 dB, base of Q3 -9.0 dB, c3 +1.7 dB.
+     - Low Rb3 with a 4 pF bypass on the Qr3 node, and Cout of 2.5 pF. The high-pass of Cc1 with Rb2 sits near 27 MHz, not 0.5 GHz (see the design notes).
+     - supply, psr_max_db -20.4 dB (-19.3 dB at slow_cold). Ripple, as the highest transfer from 1 to 100 MHz: n1 -0.6 dB, n2 -0.5 dB, c3 +1.7 dB. The base of Q3 is inside the core and is no longer probed, because the benches run on the flat extracted netlist.
    * - 3
      - The gain did not add up stage by stage, so the test signals would have driven Q3 into compression.
      - serious
-     - The pulse peaks at 1 mV and the two tones are -45 dBm each. The chain gives about 20 dB at tt, more than the 17 dB budget (see the design notes).
-     - sparam, gain against the incident wave at 4.6 GHz: n1 15.8 dB, n2 12.0 dB, c3 21.3 dB. pulse gain 19.91 dB against an S21 of 20.43 dB at 4.6 GHz, 0.52 dB apart against 0.5 dB. This misses by 0.02 dB and is listed as pulse-gain-agreement. A pulse of 0.1 mV gives no higher gain, so the gap is linear (the pulse's spectrum reaches beyond the band) and not compression. make iip3 with the slopes is not built yet.
+     - The pulse peaks at 1 mV and the two tones are -45 dBm each. The chain gives about 21 dB at tt, more than the 17 dB budget (see the design notes).
+     - sparam, gain against the incident wave at 4.6 GHz: n1 15.3 dB, n2 12.4 dB, c3 21.8 dB. pulse gain 20.35 dB against an S21 of 20.88 dB at 4.6 GHz, 0.53 dB apart against 0.5 dB, listed as pulse-gain-agreement. On the first cut a pulse of 0.1 mV gave no higher gain, so the gap is linear (the pulse's spectrum reaches beyond the band) and not compression. make iip3 with the slopes is not built yet.
    * - 4
      - The noise figure missed 5.5 dB at slow_hot and fast_hot, because the budget left out the device temperature, re, Rb2, the real rb and the real capacitance of RFIN.
      - serious
-     - Q1 of two npn13G2 with Nx = 8 at 0.6 mA, R1 of 500 ohm, Rb2 of 5 kohm, the bypass of the Qr2 node, Cc1 of 0.6 pF and Ce2 of 1.84 pF.
-     - noise with the shares of the noise factor by device. At tt: NF 4.05 dB, Q1 0.73, R1 0.40, Q2 0.13, Rb2 0.05, Rfb 0.04, LE 0.04. At slow_hot: NF 5.34 dB (the plan's target was 5.1 dB), Q1 1.10, R1 0.53, Q2 0.25. At fast_hot: 5.08 dB.
+     - Q1 of 16 emitters at 0.73 mA, R1 of 420 ohm, Rb2 of 10 kohm, the bypass of the Qr2 node, Cc1 of 0.6 pF, Re2 of 50 ohm with Ce2 of 2.2 pF, and the coils retuned on the extracted core (entry 9).
+     - noise, NF 3.78 dB, 5.01 dB at slow_hot and 4.54 dB at fast_hot. The shares of the noise factor by device are printed by make noise-shares on the schematic.
    * - 5
      - Shunt peaking in stage 2 could not flatten the pole of n1, so the ripple came to 3.2 to 3.6 dB at the slow corners.
      - serious
-     - L1 (1.5 nH) in series with R1 peaks n1, and Ce2 across Re2 tilts the gain up.
-     - sparam, s21_ripple_db 1.12 dB at tt, 2.04 dB at slow_hot and 1.78 dB at slow_cold, against 2.5 dB in the plan. The run with LP, L1 and Ce2 moved by 30% was not made.
+     - L1 in series with R1 peaks n1 (14 nH on the extracted core), LP of 10 nH peaks n2, and Ce2 across Re2 tilts the gain up.
+     - sparam, s21_ripple_db 1.52 dB, 2.09 dB at slow_hot and 1.64 dB at slow_cold, against 2.5 dB in the plan. On the extracted core L1 from 6 to 14 nH moved the ripple at slow_hot from 2.81 to 2.19 dB and LP from 3 to 10 nH from 3.08 to 2.81 dB (design notes). The run with LP, L1 and Ce2 each moved by 30% was not made.
    * - 6
      - The RF transistors were not pure mirrors of their references. LE's DC resistance, uncompensated base currents, self-heating and a DC-coupled bench port each moved the stage currents.
      - minor
-     - Qr1 has an emitter resistor of 8 x the DC resistance of LE, Qr2 of 4 x Re2, and Qr3 of 4 x each Q3 ballast. Each reference's base resistor cancels the base-current drop. Q3 is four repeated instances.
-     - Every small-signal bench prints the collector currents. At tt: 0.596, 0.991 and 5.05 mA. Over the corners: 0.588 to 0.599, 0.959 to 1.009 and 4.84 to 5.23 mA, all within 10% (rows bias_q1, bias_q2, bias_q3).
+     - Qr1 has an emitter resistor equal to the DC resistance of LE, Qr2 one of 2 x Re2, and Qr3 one of 4 x each Q3 ballast. Each reference's base resistor cancels the base-current drop. Q3 is four repeated instances.
+     - Every small-signal bench prints the collector currents, read from the coils. At tt: 0.739, 1.008 and 5.13 mA. Over the corners: 0.719 to 0.746, 0.937 to 1.050 and 4.77 to 5.39 mA, all within 10% of 0.73, 1.0 and 5.0 mA (rows bias_q1, bias_q2, bias_q3).
    * - 7
      - RFIN needed an external DC block. An antenna or filter that shorts RFIN to VSS at DC bypasses LE, and Ic of Q1 nearly doubles. Run on the circuit of the plan, Ic rose from 0.59 to 1.04 mA and S11 went from -18.4 to -11.2 dB at tt (1.03 mA and -9.7 dB at slow_cold).
      - serious
-     - A 5 pF cap_cmim inside the input leaf between RFIN and the emitters, with LE on the emitter side. LE was retuned to 6 nH. The benches drive RFIN with no coupling capacitor.
-     - antenna, at every corner (rows dc_short_antenna_s11 and dc_short_antenna_bias). At tt: Ic of Q1 0.596 mA, S11 -17.7 dB. Worst: 0.588 mA at fast_hot, -15.3 dB at fast_cold.
+     - A 5 pF cap_cmim inside the input block between RFIN and the emitters, with LE on the emitter side. The benches drive RFIN with no coupling capacitor.
+     - antenna, at every corner (rows dc_short_antenna_s11 and dc_short_antenna_bias). At tt: Ic of Q1 0.739 mA, S11 -14.3 dB. Worst S11 -11.6 dB at fast_cold.
    * - 8
-     - The assembled core is never checked by DRC or LVS, nor extracted. A drawn core that swaps the i1 and i2 wires, leaves VDDF open between two leaves or has a spacing error between them would pass every leaf's own checks while the benches still simulate the correct schematic.
+     - The assembled core is never checked by DRC or LVS, nor extracted. A drawn core that swaps the i1 and i2 wires, leaves VDDF open between two blocks or has a spacing error between them would pass every block's own checks while the benches still simulate the correct schematic.
      - serious
-     - hohband_core is to be routed with its coil pins and signed off as an analog cell (DRC, LVS), and the extracted rows are to run on its extracted netlist without the estimated wire loads.
-     - Not built yet. Listed in the pending list as layout-hohband_core.
+     - hohband_core is drawn by layout/hohband_core.py with the five blocks as subcells and signed off as an analog cell, and every row of signoff/hohband.toml simulates its extracted netlist, with no estimated wire loads left in the schematic.
+     - ``signoff run signoff/hohband_core.toml``: DRC and LVS of the whole core pass. Its fault open_vddf_input (the TopVia2 array of VDDF to R1 left out) fails LVS. A trial run with i1 and i2 swapped in the schematic failed LVS on the sizes of the PMOS outputs.
+   * - 9
+     - The noise figure at slow_hot was 5.34 dB on the schematic, a margin of 0.16 dB that extraction would eat.
+     - serious
+     - Ic1 raised to 0.73 mA with R1 of 420 ohm, Rb2 of 10 kohm, Q2 of four Nx = 1 with Re2 of 50 ohm and Ce2 of 2.2 pF, then LE, L1 and LP retuned on the extracted core (design notes list every attempt).
+     - On the schematic with the bottom plates in its estimates, ``signoff run`` gave 4.97 dB at slow_hot before the core was drawn. On the extracted core, noise gives 5.01 dB at slow_hot, and noise_figure_mismatch (mean plus three sigma over 30 samples) 5.23 dB at slow_hot.
+   * - 10
+     - The bias does not match. The kit draws one 10% area spread per npn13G2 instance, so Q1 as two instances left a sigma of 8.9% on Ic1 and 8.7% on Ic2, and the noise figure at slow_hot spread from 5.00 to 5.89 dB.
+     - serious
+     - Repeated instances: Q1 of 16 and Qr1 of 16 instances of Nx = 1 in a common-centroid array, Q2 of four with two references and 50 mV of emitter degeneration. Rows bias_q1_mismatch (3% or less), bias_q2_mismatch (4% or less) and noise_figure_mismatch (5.5 dB or less at every corner).
+     - sparam with 30 samples at tt: sigma over mean of Ic1 2.6% on the extracted core. Ic2 spreads by 4.6% there, because the extracted netlist holds Q2 as one instance (listed as a tool item), and by 2.8% on the schematic in ``make bias-spread``. noise_figure_mismatch 5.23 dB at slow_hot.
+   * - 11
+     - The bottom plates of the MIM capacitors load the RF nodes beyond the wiring estimates.
+     - serious
+     - Cin puts its bottom plate on RFIN, Cc2 on the base of Q3 and Cout on RFOUT. The schematic carried the remaining plates in its estimates until the core was drawn, and LE was retuned to 5 nH on the extracted core.
+     - ``make wiring`` on the extracted netlist: RFIN 44.1 fF, emit 44.4 fF, n1 29.4 fF, n2 41.7 fF, c3 36.4 fF, against 52, 10, 15, 15 and 20 fF estimated (design notes).
+   * - 12
+     - At the crossing of slow transistors with fast passives (85 C, 1.08 V), the noise figure was 5.81 dB, above 5.5 dB.
+     - serious
+     - Ic1 of 0.73 mA and R1 of 420 ohm lower the shares of Q1 and R1 at every corner. R1 was not resized to its bcs value.
+     - make crossings on the extracted core, recorded in doc/crossings.rst.
+   * - 13
+     - A flat extracted netlist voids the benches, which read collector currents and noise through device names inside the core.
+     - serious
+     - The collector currents are read from the DC currents of L1, LP and LC outside the core, the benches probe only the core's ports, and the shares of the noise factor moved to make noise-shares on the schematic.
+     - Every bench runs on the extracted core at every corner in ``signoff run``, and the test stand-ins of tests/cases carry known coil currents.
+   * - 14
+     - The pulse bench measured before the bias had settled, and the PMOS mirror's 35 pF gate took 250 to 350 ns to charge.
+     - serious
+     - The final current is taken from 600 to 700 ns and the run stops if it still moves there. The quiet window starts at the settling time. The mirror has 1 um PMOS gates and a diode at 100 uA. Row power_up holds the settling time at 200 ns or less.
+     - pulse, settle_ns 124 ns (147 ns at slow_cold), power 10.24 mW, quiet window -63.1 dB.

@@ -1,6 +1,6 @@
 # hohband
 
-Hohband is a 3.1 to 6.1 GHz ultra-wideband low-noise amplifier IP on IHP SG13G2 for the receive path of an impulse-radio UWB transceiver. A common-base npn13G2 input stage, whose 1/gm is the 50 ohm termination, is followed by a degenerated common-emitter gain stage with a shunt-peaked load and a shunt-feedback output stage fed by a coil. An sg13_lv MOS current mirror biases each stage from the chip's 50 uA reference, with a static 3-bit trim.
+Hohband is a 3.1 to 6.1 GHz ultra-wideband low-noise amplifier IP on IHP SG13G2 for the receive path of an impulse-radio UWB transceiver. A common-base npn13G2 input stage, whose 1/gm is the 50 ohm termination, is followed by a degenerated common-emitter gain stage with a shunt-peaked load and a shunt-feedback output stage fed by a coil. An sg13_lv MOS current mirror biases each stage from the chip's 50 uA reference, with a static 3-bit trim. The core is drawn and signed off as one 300 x 300 um layout. The coils LE, L1, LP and LC lie outside it.
 
 ```
         VDDF (VDD through Rf0, with Cf0 to VSS)           VDD
@@ -19,47 +19,70 @@ VDD -> hohband_decap -> VSS, and VDD -> Rf0 -> VDDF
 
 ## Results
 
-Every figure below comes from `signoff run signoff/hohband.toml` (the run that `make test` makes) on the transistor-level schematic with estimated wire loads. The layout is not complete yet, so no figure is extracted. The tt column is the typical corner (1.2 V, 27 C). The worst column is the worst of the five corners (tt, slow_hot, slow_cold, fast_cold, fast_hot), or of the 30 mismatch samples for the mismatch rows.
+Every figure below comes from `signoff run signoff/hohband.toml`, the run that `make test` makes, on the extracted core: hohband_core as drawn by layout/hohband_core.py, extracted by signoff with its capacitance, with the coils of cells/hohband.sp around it. The tt column is the typical corner (1.2 V, 27 C). The worst column is the worst of the five corners (tt, slow_hot, slow_cold, fast_cold, fast_hot), or of the 30 mismatch samples for the mismatch rows.
 
-| row | limit | tt | worst (corner) | status |
-|---|---|---|---|---|
-| s21_min | 12 dB or more | 19.54 dB | 16.37 dB (slow_hot) | met, schematic |
-| s21_flatness | 3 dB or less | 1.12 dB | 2.04 dB (slow_hot) | met, schematic |
-| s11 | -8 dB or less | -17.70 dB | -15.26 dB (fast_cold) | met, schematic |
-| noise_figure | 5.5 dB or less | 4.05 dB | 5.34 dB (slow_hot) | met, schematic |
-| stability_k | above 1 | 76.8 | 42.7 (fast_cold) | met, schematic |
-| stability_b1 | above 0 | 0.0123 | 0.0086 (fast_cold) | met, schematic |
-| supply_ripple | -15 dB or less | -20.43 dB | -19.03 dB (slow_cold) | met, schematic |
-| stability_quiet | -30 dB or less | -74.70 dB | -70.20 dB (slow_hot) | met, schematic |
-| power | 14 mW or less, tt | 8.78 mW | | met, schematic |
-| noise_figure_4g (stretch) | 4.5 dB or less, tt | 3.93 dB | | met, schematic |
-| iip3 (stretch) | -10 dBm or more, tt | -21.59 dBm | | missed, schematic, pending |
-| function_typical | 12 dB or more, tt | 20.07 dB | | met, schematic |
-| function | 12 dB or more | 20.07 dB | 17.38 dB (slow_hot) | met, schematic |
-| s11_mismatch | -8 dB or less | | -15.86 dB (tt sample 22) | met, schematic |
-| s21_min_mismatch | 12 dB or more | | 18.19 dB (tt sample 13) | met, schematic |
-| model_agreement | 1 dB or less | | | pending, no model yet |
+| row | limit | tt | worst (corner) | source | status |
+|---|---|---|---|---|---|
+| s21_min | 12 dB or more | 19.55 dB | 15.92 dB (slow_hot) | extracted | met |
+| s21_flatness | 3 dB or less | 1.52 dB | 2.09 dB (slow_hot) | extracted | met |
+| s11 | -8 dB or less | -14.23 dB | -11.58 dB (fast_cold) | extracted | met |
+| noise_figure | 5.5 dB or less | 3.78 dB | 5.01 dB (slow_hot) | extracted | met |
+| stability_k | above 1 | 80.4 | 44.4 (fast_cold) | extracted | met |
+| stability_b1 | above 0 | 0.0125 | 0.0087 (fast_cold) | extracted | met |
+| supply_ripple | -15 dB or less | -20.40 dB | -19.29 dB (slow_cold) | extracted | met |
+| stability_quiet | -30 dB or less | -63.14 dB | -58.86 dB (slow_hot) | extracted | met |
+| power | 14 mW or less, tt | 10.24 mW | | extracted | met |
+| noise_figure_4g (stretch) | 4.5 dB or less, tt | 3.59 dB | | extracted | met |
+| iip3 (stretch) | -10 dBm or more, tt | -21.72 dBm | | extracted | missed, pending |
+| function_typical | 12 dB or more, tt | 20.35 dB | | extracted | met |
+| function | 12 dB or more | 20.35 dB | 17.00 dB (slow_hot) | extracted | met |
+| s11_mismatch | -8 dB or less | | -13.53 dB (tt sample 10) | extracted | met |
+| s21_min_mismatch | 12 dB or more | | 18.87 dB (tt sample 20) | extracted | met |
+| model_agreement | 1 dB or less | | | | pending, no model yet |
 
-The configuration adds rows of its own: S11 and the bias of Q1 with an antenna that shorts RFIN to VSS at DC, and the collector current of each stage within 10% of its budget (0.6, 1.0 and 5.0 mA). All of them are met at every corner in the same run.
+The configuration adds rows of its own, met at every corner in the same run unless the table says otherwise:
 
-`make crossings` runs every bench once, outside CI, at six crossings that the corners above leave out: the slow corner cold at 1.32 V, the fast corner hot at 1.08 V, and slow transistors with fast passives or fast transistors with slow passives, each at 85 C and 1.08 V and at -20 C and 1.32 V. doc/crossings.rst holds the table. The noise figure reaches 5.81 dB with slow transistors and fast passives at 85 C (slow_fastrc_hot), above its 5.5 dB limit, and is listed in `signoff/pending`. Every other row that holds at every corner is met at the six crossings.
+| row | limit | tt | worst (corner) | source | status |
+|---|---|---|---|---|---|
+| dc_short_antenna_s11 | -8 dB or less, antenna shorting RFIN to VSS at DC | -14.25 dB | -11.60 dB (fast_cold) | extracted | met |
+| dc_short_antenna_bias | Ic of Q1 0.657 to 0.803 mA, same antenna | 0.739 mA | 0.719 to 0.746 mA | extracted | met |
+| bias_q1, bias_q2, bias_q3 | each Ic within 10% of 0.73, 1.0 and 5.0 mA | 0.739, 1.008, 5.13 mA | 0.937 mA for Q2 (slow_cold), 5.39 mA for Q3 (fast_cold) | extracted | met |
+| bias_q1_mismatch | sigma over mean of Ic1 3% or less, 30 samples | 2.59% | | extracted | met |
+| bias_q2_mismatch | sigma over mean of Ic2 4% or less, 30 samples | 4.63% | | extracted | missed, pending (tool) |
+| bias_q2_mismatch, `make bias-spread` | same | 2.85% | | schematic | met |
+| noise_figure_mismatch | mean plus three sigma of the noise figure 5.5 dB or less, 30 samples at each corner | | 5.23 dB (slow_hot) | extracted | met |
+| power_up | supply current settled to 1% within 200 ns of the ramp | 124 ns | 147 ns (slow_cold) | extracted | met |
 
-Nothing is signed off until the layout, the extraction and the model exist. The open items are listed in `signoff/pending`, which `make test` prints.
+bias_q2_mismatch misses on the extracted core only because the extracted netlist that signoff simulates holds the four drawn instances of Q2 as one npn13g2 with nx = 4, which draws one area spread instead of four. It is listed in `signoff/pending` as a tool item, and `make bias-spread`, run by `make test`, holds the row on the schematic, where Q2 is four instances as drawn.
+
+`signoff run signoff/hohband_core.toml` signs off the drawn core as an analog cell: the kit's DRC with no error, LVS of the whole core against cells/hohband_core.sp and its five blocks, and the row function_drawn (pulse gain of 12 dB or more on the extracted core at tt, slow_hot and fast_cold). Its planted fault, a VDDF strap to R1 drawn without its vias, must fail LVS. `make kit-rules` measures LU.b and the wide-metal spacing rules on the same GDS with a script of the project's own.
+
+`make crossings` runs every bench once, outside CI, at six crossings that the corners above leave out: the slow corner cold at 1.32 V, the fast corner hot at 1.08 V, and slow transistors with fast passives or fast transistors with slow passives, each at 85 C and 1.08 V and at -20 C and 1.32 V. doc/crossings.rst holds the table, from the extracted core.
+
+Nothing is signed off until the model exists. The open items are listed in `signoff/pending`, which `make test` prints.
+
+## Layout
+
+![hohband_core](doc/hohband_core.png)
+
+The core is 300 x 300 um. The decoupling array lines the top edge, the input stage sits on the left with RFIN and the emitter pin on the left edge, the gain stage in the middle and the output stage on the right with c3 and RFOUT on the right edge, and the bias mirror along the bottom edge with IBIAS and the trim pins. The coil pins n1 and peak1 leave at the bottom edge and n2 and peak2 at the right edge, all on TopMetal2. doc/hohband_core.png is drawn from the GDS by `make layout-png` (layout/plot.py).
 
 ## Use
 
-The tools come with the machine image: ngspice 45, KLayout 0.30 (for `make layout`), the IHP SG13G2 PDK under `$PDK_ROOT` and `signoff`. `.ci/run` installs the Debian packages that the project uses (make, python3, python3-venv, rsync, git) and then calls `make test`, which makes a Python venv with numpy and pytest for the tests of the benches' own measurements.
+The tools come with the machine image: ngspice 45, KLayout 0.30, the IHP SG13G2 PDK under `$PDK_ROOT` and `signoff`. `.ci/run` installs the Debian packages that the project uses (make, python3, python3-venv, rsync, git) and then calls `make test`, which makes a Python venv with numpy, pytest and klayout for the tests of the project's own measurements.
 
 ```
 make               # the whole amplifier at the typical corner, one table per bench
-make test          # known-answer tests of the benches, signoff run on every row and corner, the open items
+make test          # tests of the project's own measurements, the core drawn from source, its kit rules, signoff run on every configuration, the spread of the stage currents on the schematic, the open items
 make layout        # the drawn core, and each drawn block alone, as GDS in build/gds
+make layout-png    # doc/hohband_core.png from the GDS
+make wiring        # the extracted wiring of the rf nets, from the last signoff run
 make noise-shares  # the shares of the noise factor by device group, on the schematic at tt and slow_hot
 make crossings     # every bench once at the six crossings, tabulated in doc/crossings.rst (not run in CI)
 make kit-rules     # LU.b and the wide-metal spacing rules measured on build/gds/hohband_core.gds
 ```
 
-`signoff` is the project's sign-off tool and is needed to run these commands. It simulates every bench at every corner and over mismatch, and holds each figure to its limit. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, and `SIGNOFF FAIL` or `SIGNOFF ERROR` fails the build.
+`signoff` is the project's sign-off tool and is needed by every command above except make layout, make layout-png and make wiring. It simulates every bench at every corner and over mismatch, and holds each figure to its limit. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, and `SIGNOFF FAIL` or `SIGNOFF ERROR` fails the build.
 
 The benches name no device or node inside hohband_core, so they run unchanged on its extracted netlist. Each collector current is read from the DC current of the coil that feeds its stage (L1 for Q1, LP for Q2, LC for Q3), and only the core's ports are probed. The shares of the noise factor by device need the schematic's instance names, so they are not a bench of the sign-off. `make noise-shares` runs them on the schematic and groups the devices by block and instance name, so Q1 is the sum of all its instances.
 
@@ -67,13 +90,10 @@ The benches name no device or node inside hohband_core, so they run unchanged on
 
 | folder | contents |
 |---|---|
-| cells | one hand-written SPICE subcircuit per block: the leaves hohband_input, hohband_gain, hohband_output, hohband_bias and hohband_decap, the coil model hohband_coil, the core hohband_core and the top level hohband |
-| layout | the klayout.db script that draws hohband_core with the blocks as subcells, and kit_rules.py, the project's own measurement of LU.b and the wide-metal spacing rules on a GDS |
+| cells | one hand-written SPICE subcircuit per block: the blocks hohband_input, hohband_gain, hohband_output, hohband_bias and hohband_decap, the coil model hohband_coil, the core hohband_core and the top level hohband |
+| layout | hohband_core.py, the klayout.db script that draws hohband_core with the blocks as subcells, kit_rules.py, the project's own measurement of LU.b and the wide-metal spacing rules, wiring.py, which sums the extracted wiring of chosen nets, and plot.py, which draws the picture of the core |
 | benches | plain ngspice testbenches (sparam, noise, supply, pulse, iip3, antenna) around a shared fixture of package, reference, trim pins, pad and mixer load, and the noise-shares deck |
 | sweeps | the configurations of the runs that make targets take outside the sign-off (the noise shares and the six crossings), the grouping script of the noise shares and the generator of doc/crossings.rst |
-| signoff | the sign-off configuration, the locked limits (copied unchanged) and the pending list |
-| tests | known-answer tests of the figures that the benches compute, run on the benches as they are with simple circuits from tests/cases in place of the amplifier, of the grouping of the noise shares, of the crossings table, and of the kit-rule measurement on small layouts that tests/cases writes at test time |
-| doc | design notes, the design review table and the crossings table |
-| layout | kit_rules.py, the project's own measurement of LU.b and the wide-metal spacing rules on a GDS |
-| sweeps | the configuration of the crossings, which adds six corners to the sign-off configuration, and the generator of doc/crossings.rst |
-| doc | design notes, the design review table and the crossings table |
+| signoff | the sign-off configurations of the amplifier and of the drawn core, the locked limits (copied unchanged) and the pending list |
+| tests | known-answer tests of the figures that the benches compute, run on the benches as they are with simple circuits from tests/cases in place of the amplifier, of the grouping of the noise shares, of the crossings table, of the wiring sums, and of the kit-rule measurement on small layouts that tests/cases writes at test time; tests/faults holds the planted layout fault |
+| doc | design notes, the design review table, the crossings table and the picture of the layout |
