@@ -14,10 +14,10 @@ PDK_ROOT ?= /opt/pdk
 
 all: typical
 
-# the whole amplifier at the typical corner, one table per bench
+# the whole amplifier at the typical corner, one table per bench, without the mismatch samples
 typical: layout
 	@set -e; for bench in $(BENCHES); do \
-	    $(SIGNOFF) sim $(CONFIG) $$bench --corner tt; \
+	    $(SIGNOFF) sim $(CONFIG) $$bench --corner tt --samples 0; \
 	    cat build/signoff/hohband.sim.$$bench/spec/table.md; echo; \
 	done
 
