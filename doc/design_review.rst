@@ -71,7 +71,7 @@ The plan was reviewed against the specification before the circuit was built, on
      - At the crossing of slow transistors with fast passives (85 C, 1.08 V), the noise figure was 5.81 dB, above 5.5 dB.
      - serious
      - Ic1 of 0.73 mA and R1 of 420 ohm lower the shares of Q1 and R1 at every corner. R1 was not resized to its bcs value.
-     - make crossings on the extracted core, recorded in doc/crossings.rst.
+     - make crossings on the extracted core, recorded in doc/crossings.rst: 5.18 dB at slow transistors with fast passives at 85 C and 1.08 V, and every row held at every corner met at all six crossings.
    * - 13
      - A flat extracted netlist voids the benches, which read collector currents and noise through device names inside the core.
      - serious

@@ -146,7 +146,9 @@ def render(shown, left_out, crossings, figures, source):
         "The crossings are the corners that the specification's ranges allow beyond the five sign-off corners: "
         "the slow and the fast corners at the other end of the supply range, and transistors against passives "
         "of the opposite corner. Every bench of the sign-off configuration is run once at each of them with "
-        "``signoff sim sweeps/crossings.toml BENCH --corner NAME --samples 0``, and each row is held to its limit there.",
+        "``signoff sim sweeps/crossings.toml BENCH --corner NAME --samples 0``, and each row is held to its limit there. "
+        "The netlist column is the one that signoff names: configured is the core as signoff/hohband.toml lists it, "
+        "which is the extracted layout once the core is drawn, and schematic is the schematic.",
         "",
         "Corners",
         "-------",
