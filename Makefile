@@ -1,21 +1,27 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/hohband.toml
-BENCHES := sparam noise supply pulse iip3 antenna
+BENCHES := sparam noise supply pulse iip3 antenna model
 VENV := build/venv
 SYSTEM_PYTHON := $(firstword $(wildcard /usr/bin/python3) python3)
 PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNERS := tt slow_hot slow_cold fast_cold fast_hot
+TEMPERATURES := tt_m20c tt_m5c tt_10c tt_25c tt_40c tt_55c tt_70c tt_85c
+empty :=
+space := $(empty) $(empty)
+comma := ,
 CROSSINGS := slow_cold_hivdd fast_hot_lovdd slow_fastrc_hot slow_fastrc_cold fast_slowrc_hot fast_slowrc_cold
 
 KLAYOUT ?= klayout
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all typical test unit signoff bias-spread pending layout layout-png wiring noise-shares kit-rules crossings
+.PHONY: all typical test unit signoff bias-spread pending layout layout-png wiring noise-shares kit-rules crossings \
+	touchstone model-sweeps
 
 all: typical
 
 # the whole amplifier at the typical corner, one table per bench, without the mismatch samples
-typical: layout
+typical: layout $(PYTHON)
 	@set -e; for bench in $(BENCHES); do \
 	    $(SIGNOFF) sim $(CONFIG) $$bench --corner tt --samples 0; \
 	    cat build/signoff/hohband.sim.$$bench/spec/table.md; echo; \
@@ -34,7 +40,7 @@ unit: $(PYTHON)
 
 # every configuration in signoff/, on the core drawn from source
 # the sign-off exits 1 on SIGNOFF FAIL and 2 on SIGNOFF ERROR
-signoff: layout
+signoff: layout $(PYTHON)
 	@set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
 
 # the spread of the stage currents on the schematic, which stands in for the extracted run of
@@ -68,7 +74,7 @@ kit-rules: $(PYTHON) layout
 
 # every bench once at each crossing, two runs at a time, then doc/crossings.rst from the runs
 # signoff sim exits 1 when a row misses, so each run's status is kept and judged by the generator
-crossings: layout
+crossings: layout $(PYTHON)
 	@set -e; rm -rf build/crossings; mkdir -p build/crossings; \
 	commit=$$(git describe --always --dirty --abbrev=12); \
 	printf 'commit=%s\ndate=%s\n' "$$commit" "$$(date -u +%Y-%m-%d)" > build/crossings/source.txt; \
@@ -77,3 +83,23 @@ crossings: layout
 	    --out build/crossings/$$1/$$2 > build/crossings/$$1.$$2.log 2>&1; status=$$?; \
 	    echo $$status > build/crossings/$$1.$$2.status; echo "crossing $$1 $$2: exit $$status"' crossing
 	$(SYSTEM_PYTHON) sweeps/crossings.py sweeps/crossings.toml build/crossings doc/crossings.rst
+
+# the whole amplifier on the extracted core with its noise parameters, one Touchstone file per corner,
+# read back by the model
+touchstone: layout $(PYTHON)
+	rm -rf build/touchstone
+	$(SIGNOFF) sim -j 2 $(CONFIG) model --corner $(subst $(space),$(comma),$(CORNERS)) --samples 0 \
+	    --out build/touchstone/runs
+	@set -e; for corner in $(CORNERS); do \
+	    cp build/touchstone/runs/spec/model/$$corner/hohband.s2p build/touchstone/hohband_$$corner.s2p; \
+	done
+	$(PYTHON) model/touchstone.py $(foreach corner,$(CORNERS),build/touchstone/hohband_$(corner).s2p)
+
+# the model over the band in 10 MHz steps at every corner and from -20 to 85 C, with the datasheet's
+# curves and table in doc/
+model-sweeps: layout $(PYTHON)
+	rm -rf build/model-sweeps
+	$(SIGNOFF) sim -j 2 sweeps/model.toml model_fine \
+	    --corner $(subst $(space),$(comma),$(CORNERS) $(TEMPERATURES)) --samples 0 --out build/model-sweeps
+	$(PYTHON) model/sweeps.py sweeps/model.toml build/model-sweeps/spec/model_fine doc \
+	    --source "make model-sweeps at commit $$(git describe --always --dirty --abbrev=12), $$(date -u +%Y-%m-%d)"

@@ -7,15 +7,8 @@
 
 xdut rfin rfout vdd 0 ibias trim2 trim1 trim0 hohband
 
-* package
-lpkg sup pkg 1n
-rpkg pkg vdd 0.5
-
-* reference and trim pins
-rref ibias 0 1meg
-rtrim2 trimsrc2 trim2 1k
-rtrim1 trimsrc1 trim1 1k
-rtrim0 trimsrc0 trim0 1k
+* package, reference and trim pins, shared with the model's decks
+.include benches/chip.sp
 
 * pad and protection on rfin, mixer input on rfout
 cpad rfin 0 100f

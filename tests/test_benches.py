@@ -40,6 +40,7 @@ def run_bench(tmp_path, bench, case, temp=27):
     fixture = fixture.replace(".include cells/hohband_coil.sp", f".include {ROOT}/cells/hohband_coil.sp")
     fixture = fixture.replace(".include cells/hohband_core.sp\n", "")
     fixture = fixture.replace(".include cells/hohband.sp", f".include {CASES}/{case}.sp")
+    fixture = fixture.replace(".include benches/chip.sp", f".include {ROOT}/benches/chip.sp")
     deck = (ROOT / "benches" / f"{bench}.sp").read_text()
     assert ".include benches/fixture.sp" in deck
     title, body = deck.split("\n", 1)

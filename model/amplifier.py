@@ -1,0 +1,54 @@
+import numpy as np
+import skrf
+
+from model.twoport import Z0, noise_figure_db
+
+PAD_F = 100e-15
+MIXER_F = 150e-15
+BAND_HZ = (3.1e9, 6.1e9)
+CENTRE_HZ = 4.6e9
+
+
+def cascade(networks):
+    """Two-ports in cascade, first to last, with their noise."""
+    return skrf.network.cascade_list(list(networks))
+
+
+def amplifier(stages):
+    """The pad, the three stages and the mixer's input capacitance, in cascade."""
+    media = skrf.media.DefinedGammaZ0(frequency=stages[0].frequency, z0=Z0)
+    pad = media.shunt_capacitor(PAD_F)
+    mixer = media.shunt_capacitor(MIXER_F)
+    return cascade([pad, *stages, mixer])
+
+
+def in_band(network):
+    low, high = BAND_HZ
+    frequency = network.frequency.f
+    keep = (frequency >= low * (1 - 1e-9)) & (frequency <= high * (1 + 1e-9))
+    if keep.sum() < 2:
+        raise ValueError(f"{network.name}: fewer than two points between 3.1 and 6.1 GHz")
+    return keep
+
+
+def at(network, frequency_hz):
+    """Index of the point at frequency_hz, which must lie on the grid."""
+    index = int(np.argmin(np.abs(network.frequency.f - frequency_hz)))
+    if abs(network.frequency.f[index] - frequency_hz) > 1e3:
+        raise ValueError(f"{network.name}: no point at {frequency_hz / 1e9:g} GHz")
+    return index
+
+
+def band_figures(network):
+    keep = in_band(network)
+    s21 = network.s_db[keep, 1, 0]
+    s11 = network.s_db[keep, 0, 0]
+    nf = noise_figure_db(network)[keep]
+    return {
+        "s21_min_db": float(s21.min()),
+        "s21_ripple_db": float(s21.max() - s21.min()),
+        "s11_max_db": float(s11.max()),
+        "nf_max_db": float(nf.max()),
+        "s21_4g6_db": float(network.s_db[at(network, CENTRE_HZ), 1, 0]),
+        "nf_4g6_db": float(noise_figure_db(network)[at(network, CENTRE_HZ)]),
+    }
