@@ -92,8 +92,8 @@ def table(rows, first):
     cells = [[str(row["name"])] + [f"{row[key]:.2f}" for key in keys] for row in rows]
     widths = [max(len(text) for text in column) for column in zip(columns, *cells)]
     rule = "  ".join("=" * width for width in widths)
-    lines = [rule, "  ".join(text.ljust(width) for text, width in zip(columns, widths)), rule]
-    lines += ["  ".join(text.ljust(width) for text, width in zip(row, widths)) for row in cells]
+    lines = [rule, "  ".join(text.ljust(width) for text, width in zip(columns, widths)).rstrip(), rule]
+    lines += ["  ".join(text.ljust(width) for text, width in zip(row, widths)).rstrip() for row in cells]
     return lines + [rule]
 
 

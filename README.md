@@ -1,6 +1,6 @@
 # hohband
 
-Hohband is a 3.1 to 6.1 GHz ultra-wideband low-noise amplifier IP on IHP SG13G2 for the receive path of an impulse-radio UWB transceiver. A common-base npn13G2 input stage, whose 1/gm is the 50 ohm termination, is followed by a degenerated common-emitter gain stage with a shunt-peaked load and a shunt-feedback output stage fed by a coil. An sg13_lv MOS current mirror biases each stage from the chip's 50 uA reference, with a static 3-bit trim. The core is drawn and signed off as one 300 x 300 um layout. The coils LE, L1, LP and LC lie outside it.
+Hohband is a 3.1 to 6.1 GHz ultra-wideband low-noise amplifier IP on IHP SG13G2 for the receive path of an impulse-radio UWB transceiver. A common-base npn13G2 input stage, whose 1/gm is the 50 ohm termination, is followed by a degenerated common-emitter gain stage with a shunt-peaked load and a shunt-feedback output stage fed by a coil. An sg13_lv MOS current mirror biases each stage from the chip's 50 uA reference, with a static 3-bit trim. The core is drawn and signed off as one 300 x 300 um layout. The coils LE, L1, LP and LC lie outside it. The reference manual of the IP is the [datasheet](doc/datasheet.rst).
 
 ```
         VDDF (VDD through Rf0, with Cf0 to VSS)           VDD
@@ -19,7 +19,7 @@ VDD -> hohband_decap -> VSS, and VDD -> Rf0 -> VDDF
 
 ## Results
 
-Every figure below comes from `signoff run signoff/hohband.toml`, the run that `make test` makes, on the extracted core: hohband_core as drawn by layout/hohband_core.py, extracted by signoff with its capacitance, with the coils of cells/hohband.sp around it. The tt column is the typical corner (1.2 V, 27 C). The worst column is the worst of the five corners (tt, slow_hot, slow_cold, fast_cold, fast_hot), or of the 30 mismatch samples for the mismatch rows.
+Every figure below comes from `signoff run signoff/hohband.toml`, the run that `make test` makes, at commit 74f5f34, on the extracted core: hohband_core as drawn by layout/hohband_core.py, extracted by signoff with its capacitance, with the coils of cells/hohband.sp around it. The tt column is the typical corner (1.2 V, 27 C). The worst column is the worst of the five corners (tt, slow_hot, slow_cold, fast_cold, fast_hot), or of the 30 mismatch samples for the mismatch rows.
 
 | row | limit | tt | worst (corner) | source | status |
 |---|---|---|---|---|---|
@@ -38,7 +38,7 @@ Every figure below comes from `signoff run signoff/hohband.toml`, the run that `
 | function | 12 dB or more | 20.35 dB | 17.00 dB (slow_hot) | extracted | met |
 | s11_mismatch | -8 dB or less | | -13.53 dB (tt sample 10) | extracted | met |
 | s21_min_mismatch | 12 dB or more | | 18.87 dB (tt sample 20) | extracted | met |
-| model_agreement | 1 dB or less | | | | pending, no model yet |
+| model_agreement | 1 dB or less | 0.015 dB | 0.033 dB (fast_cold) | model and extracted | met |
 
 The configuration adds rows of its own, met at every corner in the same run unless the table says otherwise:
 
@@ -52,6 +52,8 @@ The configuration adds rows of its own, met at every corner in the same run unle
 | bias_q2_mismatch, `make bias-spread` | same | 2.85% | | schematic | met |
 | noise_figure_mismatch | mean plus three sigma of the noise figure 5.5 dB or less, 30 samples at each corner | | 5.23 dB (slow_hot) | extracted | met |
 | power_up | supply current settled to 1% within 200 ns of the ramp | 124 ns | 147 ns (slow_cold) | extracted | met |
+| model_s21_min, model_s21_flatness | S21 of the model 12 dB or more, 3 dB or less peak-to-peak | 19.56 dB, 1.45 dB | 15.94 dB, 2.00 dB (slow_hot) | model | met |
+| model_s11, model_noise_figure | S11 of the model -8 dB or less, noise figure 5.5 dB or less | -14.23 dB, 3.78 dB | -11.58 dB (fast_cold), 5.02 dB (slow_hot) | model | met |
 
 bias_q2_mismatch misses on the extracted core only because the extracted netlist that signoff simulates holds the four drawn instances of Q2 as one npn13g2 with nx = 4, which draws one area spread instead of four. It is listed in `signoff/pending` as a tool item, and `make bias-spread`, run by `make test`, holds the row on the schematic, where Q2 is four instances as drawn.
 
@@ -59,7 +61,9 @@ bias_q2_mismatch misses on the extracted core only because the extracted netlist
 
 `make crossings` runs every bench once, outside CI, at six crossings that the corners above leave out: the slow corner cold at 1.32 V, the fast corner hot at 1.08 V, and slow transistors with fast passives or fast transistors with slow passives, each at 85 C and 1.08 V and at -20 C and 1.32 V. doc/crossings.rst holds the table, from the extracted core. Every row that holds at every corner is met at the six crossings, and the noise figure is highest with slow transistors and fast passives at 85 C (5.18 dB).
 
-Nothing is signed off until the model exists. The open items are listed in `signoff/pending`, which `make test` prints.
+The behavioural model in model/ cascades the pad, the three stages and the mixer's capacitance with scikit-rf, each stage a noisy two-port (S-parameters with the correlation matrix of its noise). Its command bench `model` simulates each stage alone on the extracted core, cut at n1 and n2 and driven between 50 ohm ports, and the whole amplifier in the same run, writes them as Touchstone files and compares the model's S21 at 4.6 GHz with the transistors'. The model's own band figures are held to the specification's limits as rows of the project. Two planted circuit faults run in the same sign-off. Ce2 drawn at 3.8 um in place of 38 um (tests/faults/ce2_decimal_slip.patch) drops the model's lowest S21 to 9.85 dB at slow_hot, and the reference of Q1 drawn without its emitter resistor (tests/faults/missing_rer1_input.patch) drops Ic1 to 0.544 to 0.576 mA at every corner, so model_s21_min and bias_q1 fail on them.
+
+The hohband configuration ends SIGNOFF OPEN, with bias_q2_mismatch as its only failing row. The open items are listed in `signoff/pending`, which `make test` prints.
 
 ## Layout
 
@@ -69,7 +73,7 @@ The core is 300 x 300 um. The decoupling array lines the top edge, the input sta
 
 ## Use
 
-The tools come with the machine image: ngspice 45, KLayout 0.30, the IHP SG13G2 PDK under `$PDK_ROOT` and `signoff`. `.ci/run` installs the Debian packages that the project uses (make, python3, python3-venv, rsync, git) and then calls `make test`, which makes a Python venv with numpy, pytest and klayout for the tests of the project's own measurements.
+The tools come with the machine image: ngspice 45, KLayout 0.30, the IHP SG13G2 PDK under `$PDK_ROOT` and `signoff`. `.ci/run` installs the Debian packages that the project uses (make, python3, python3-venv, rsync, git) and then calls `make test`, which makes a Python venv with numpy, pytest, klayout, scikit-rf and matplotlib for the model and the tests of the project's own measurements.
 
 ```
 make               # the whole amplifier at the typical corner, one table per bench
@@ -80,6 +84,8 @@ make wiring        # the extracted wiring of the rf nets, from the last signoff 
 make noise-shares  # the shares of the noise factor by device group, on the schematic at tt and slow_hot
 make crossings     # every bench once at the six crossings, tabulated in doc/crossings.rst (not run in CI)
 make kit-rules     # LU.b and the wide-metal spacing rules measured on build/gds/hohband_core.gds
+make touchstone    # the whole amplifier with its noise parameters, build/touchstone/hohband_CORNER.s2p
+make model-sweeps  # the model over the band and temperature, doc/model_sweeps.rst and its two plots
 ```
 
 `signoff` is the project's sign-off tool and is needed by every command above except make layout, make layout-png and make wiring. It simulates every bench at every corner and over mismatch, and holds each figure to its limit. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, and `SIGNOFF FAIL` or `SIGNOFF ERROR` fails the build.
@@ -93,7 +99,8 @@ The benches name no device or node inside hohband_core, so they run unchanged on
 | cells | one hand-written SPICE subcircuit per block: the blocks hohband_input, hohband_gain, hohband_output, hohband_bias and hohband_decap, the coil model hohband_coil, the core hohband_core and the top level hohband |
 | layout | hohband_core.py, the klayout.db script that draws hohband_core with the blocks as subcells, kit_rules.py, the project's own measurement of LU.b and the wide-metal spacing rules, wiring.py, which sums the extracted wiring of chosen nets, and plot.py, which draws the picture of the core |
 | benches | plain ngspice testbenches (sparam, noise, supply, pulse, iip3, antenna) around a shared fixture of package, reference, trim pins, pad and mixer load, and the noise-shares deck |
-| sweeps | the configurations of the runs that make targets take outside the sign-off (the noise shares and the six crossings), the grouping script of the noise shares and the generator of doc/crossings.rst |
+| model | the behavioural model: noisy two-ports and Touchstone files (twoport.py), the cascade and its band figures (amplifier.py), the command bench (bench.py), the read-back of the Touchstone files (touchstone.py) and the datasheet's sweeps (sweeps.py) |
+| sweeps | the configurations of the runs that make targets take outside the sign-off (the noise shares, the six crossings and the model's fine sweeps), the grouping script of the noise shares and the generator of doc/crossings.rst |
 | signoff | the sign-off configurations of the amplifier and of the drawn core, the locked limits (copied unchanged) and the pending list |
-| tests | known-answer tests of the figures that the benches compute, run on the benches as they are with simple circuits from tests/cases in place of the amplifier, of the grouping of the noise shares, of the crossings table, of the wiring sums, and of the kit-rule measurement on small layouts that tests/cases writes at test time; tests/faults holds the planted layout fault |
-| doc | design notes, the design review table, the crossings table and the picture of the layout |
+| tests | known-answer tests of the figures that the benches compute, run on the benches as they are with simple circuits from tests/cases in place of the amplifier, of the grouping of the noise shares, of the crossings table, of the wiring sums, of the kit-rule measurement on small layouts that tests/cases writes at test time, and of the model (a two-stage cascade against the Friis formula, attenuators whose noise figure equals their loss, a correlated two-port against ngspice, garbled Touchstone files); tests/faults holds the planted faults |
+| doc | the datasheet, design notes, the design review table, the crossings table, the model's sweeps and the pictures of the layout and of the model's curves |
