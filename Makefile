@@ -5,12 +5,13 @@ VENV := build/venv
 SYSTEM_PYTHON := $(firstword $(wildcard /usr/bin/python3) python3)
 PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+IIP3_SWEEP := $(SIGNOFF) sim sweeps/schematic.toml iip3_sweep --corner tt --schematic --samples 0
 CROSSINGS := slow_cold_hivdd fast_hot_lovdd slow_fastrc_hot slow_fastrc_cold fast_slowrc_hot fast_slowrc_cold
 
 KLAYOUT ?= klayout
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all typical test unit signoff bias-spread pending layout layout-png wiring noise-shares kit-rules crossings
+.PHONY: all typical test unit signoff bias-spread pending layout layout-png wiring noise-shares kit-rules crossings iip3
 
 all: typical
 
@@ -77,3 +78,12 @@ crossings: layout
 	    --out build/crossings/$$1/$$2 > build/crossings/$$1.$$2.log 2>&1; status=$$?; \
 	    echo $$status > build/crossings/$$1.$$2.status; echo "crossing $$1 $$2: exit $$status"' crossing
 	$(SYSTEM_PYTHON) sweeps/crossings.py sweeps/crossings.toml build/crossings doc/crossings.rst
+
+# the two tones from -50 to -30 dBm at tt on the schematic, fitted and recorded in doc/iip3.rst
+# A slope out of tolerance is written into the record as FAILED and the target still exits 0, because the
+# recorded sweep gates nothing. A run or a window that cannot be read stops it before the record is written.
+iip3: $(PYTHON)
+	@set -e; commit=$$(git describe --always --dirty --abbrev=12); \
+	$(IIP3_SWEEP) --out build/iip3; \
+	$(PYTHON) sweeps/iip3.py build/iip3/spec/iip3_sweep/tt doc/iip3.rst --commit $$commit \
+	    --date $$(date -u +%Y-%m-%d) --command "$(IIP3_SWEEP)"

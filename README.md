@@ -80,6 +80,7 @@ make wiring        # the extracted wiring of the rf nets, from the last signoff 
 make noise-shares  # the shares of the noise factor by device group, on the schematic at tt and slow_hot
 make crossings     # every bench once at the six crossings, tabulated in doc/crossings.rst (not run in CI)
 make kit-rules     # LU.b and the wide-metal spacing rules measured on build/gds/hohband_core.gds
+make iip3          # two tones from -50 to -30 dBm at tt on the schematic, fitted and recorded in doc/iip3.rst (not run in CI)
 ```
 
 `signoff` is the project's sign-off tool and is needed by every command above except make layout, make layout-png and make wiring. It simulates every bench at every corner and over mismatch, and holds each figure to its limit. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, and `SIGNOFF FAIL` or `SIGNOFF ERROR` fails the build.
@@ -92,8 +93,8 @@ The benches name no device or node inside hohband_core, so they run unchanged on
 |---|---|
 | cells | one hand-written SPICE subcircuit per block: the blocks hohband_input, hohband_gain, hohband_output, hohband_bias and hohband_decap, the coil model hohband_coil, the core hohband_core and the top level hohband |
 | layout | hohband_core.py, the klayout.db script that draws hohband_core with the blocks as subcells, kit_rules.py, the project's own measurement of LU.b and the wide-metal spacing rules, wiring.py, which sums the extracted wiring of chosen nets, and plot.py, which draws the picture of the core |
-| benches | plain ngspice testbenches (sparam, noise, supply, pulse, iip3, antenna) around a shared fixture of package, reference, trim pins, pad and mixer load, and the noise-shares deck |
-| sweeps | the configurations of the runs that make targets take outside the sign-off (the noise shares and the six crossings), the grouping script of the noise shares and the generator of doc/crossings.rst |
+| benches | plain ngspice testbenches (sparam, noise, supply, pulse, iip3, antenna) around a shared fixture of package, reference, trim pins, pad and mixer load, the noise-shares deck and the two-tone sweep deck |
+| sweeps | the configurations of the runs that make targets take outside the sign-off (the noise shares, the two-tone sweep and the six crossings), the grouping script of the noise shares, the fit of the two-tone sweep and the generator of doc/crossings.rst |
 | signoff | the sign-off configurations of the amplifier and of the drawn core, the locked limits (copied unchanged) and the pending list |
-| tests | known-answer tests of the figures that the benches compute, run on the benches as they are with simple circuits from tests/cases in place of the amplifier, of the grouping of the noise shares, of the crossings table, of the wiring sums, and of the kit-rule measurement on small layouts that tests/cases writes at test time; tests/faults holds the planted layout fault |
-| doc | design notes, the design review table, the crossings table and the picture of the layout |
+| tests | known-answer tests of the figures that the benches compute, run on the benches as they are with simple circuits from tests/cases in place of the amplifier, of the grouping of the noise shares, of the fit of the two-tone sweep, of the crossings table, of the wiring sums, and of the kit-rule measurement on small layouts that tests/cases writes at test time; tests/faults holds the planted layout fault |
+| doc | design notes, the design review table, the crossings table, the two-tone record and the picture of the layout |
