@@ -59,6 +59,8 @@ bias_q2_mismatch misses on the extracted core only because the extracted netlist
 
 `make crossings` runs every bench once, outside CI, at six crossings that the corners above leave out: the slow corner cold at 1.32 V, the fast corner hot at 1.08 V, and slow transistors with fast passives or fast transistors with slow passives, each at 85 C and 1.08 V and at -20 C and 1.32 V. doc/crossings.rst holds the table, from the extracted core. Every row that holds at every corner is met at the six crossings, and the noise figure is highest with slow transistors and fast passives at 85 C (5.18 dB).
 
+`make iip3` sweeps the two tones from -50 to -30 dBm at tt on the schematic, fits the slopes of the tones and of the third-order products against the input power, and writes the record to doc/iip3.rst. It is not run in CI. In the record made at commit 5c8e96b19720, the products rise over the whole sweep with a slope of 2.60, outside 3 +/- 0.3, because the gain has compressed by 3.9 dB at -30 dBm, so the record says FAILED. The intercept at -45 dBm is -24.56 dBm on the schematic. The same file traces the products to the gain stage and records three attempts to raise the intercept, the best of which reaches -20.6 dBm on the schematic.
+
 Nothing is signed off until the model exists. The open items are listed in `signoff/pending`, which `make test` prints.
 
 ## Layout
