@@ -10,13 +10,14 @@ TEMPERATURES := tt_m20c tt_m5c tt_10c tt_25c tt_40c tt_55c tt_70c tt_85c
 empty :=
 space := $(empty) $(empty)
 comma := ,
+IIP3_SWEEP := $(SIGNOFF) sim sweeps/schematic.toml iip3_sweep --corner tt --schematic --samples 0
 CROSSINGS := slow_cold_hivdd fast_hot_lovdd slow_fastrc_hot slow_fastrc_cold fast_slowrc_hot fast_slowrc_cold
 
 KLAYOUT ?= klayout
 PDK_ROOT ?= /opt/pdk
 
 .PHONY: all typical test unit signoff bias-spread pending layout layout-png wiring noise-shares kit-rules crossings \
-	touchstone model-sweeps
+	touchstone model-sweeps iip3
 
 all: typical
 
@@ -103,3 +104,12 @@ model-sweeps: layout $(PYTHON)
 	    --corner $(subst $(space),$(comma),$(CORNERS) $(TEMPERATURES)) --samples 0 --out build/model-sweeps
 	$(PYTHON) model/sweeps.py sweeps/model.toml build/model-sweeps/spec/model_fine doc \
 	    --source "make model-sweeps at commit $$(git describe --always --dirty --abbrev=12), $$(date -u +%Y-%m-%d)"
+
+# the two tones from -50 to -30 dBm at tt on the schematic, fitted and recorded in doc/iip3.rst
+# A slope out of tolerance is written into the record as FAILED and the target still exits 0, because the
+# recorded sweep gates nothing. A run or a window that cannot be read stops it before the record is written.
+iip3: $(PYTHON)
+	@set -e; commit=$$(git describe --always --dirty --abbrev=12); \
+	$(IIP3_SWEEP) --out build/iip3; \
+	$(PYTHON) sweeps/iip3.py build/iip3/spec/iip3_sweep/tt doc/iip3.rst --commit $$commit \
+	    --date $$(date -u +%Y-%m-%d) --command "$(IIP3_SWEEP)"

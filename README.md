@@ -63,6 +63,8 @@ bias_q2_mismatch misses on the extracted core only because the extracted netlist
 
 The behavioural model in model/ cascades the pad, the three stages and the mixer's capacitance with scikit-rf, each stage a noisy two-port (S-parameters with the correlation matrix of its noise). Its command bench `model` simulates each stage alone on the extracted core, cut at n1 and n2 and driven between 50 ohm ports, and the whole amplifier in the same run, writes them as Touchstone files and compares the model's S21 at 4.6 GHz with the transistors'. The model's own band figures are held to the specification's limits as rows of the project. Two planted circuit faults run in the same sign-off. Ce2 drawn at 3.8 um in place of 38 um (tests/faults/ce2_decimal_slip.patch) drops the model's lowest S21 to 9.85 dB at slow_hot, and the reference of Q1 drawn without its emitter resistor (tests/faults/missing_rer1_input.patch) drops Ic1 to 0.544 to 0.576 mA at every corner, so model_s21_min and bias_q1 fail on them.
 
+`make iip3` sweeps the two tones from -50 to -30 dBm at tt on the schematic, fits the slopes of the tones and of the third-order products against the input power, and writes the record to doc/iip3.rst. It is not run in CI. In the record made at commit 5c8e96b19720, the products rise over the whole sweep with a slope of 2.60, outside 3 +/- 0.3, because the gain has compressed by 3.9 dB at -30 dBm, so the record says FAILED. The intercept at -45 dBm is -24.56 dBm on the schematic. The same file traces the products to the gain stage and records three attempts to raise the intercept, the best of which reaches -20.6 dBm on the schematic.
+
 The hohband configuration ends SIGNOFF OPEN, with bias_q2_mismatch as its only failing row. The open items are listed in `signoff/pending`, which `make test` prints.
 
 ## Layout
@@ -86,6 +88,7 @@ make crossings     # every bench once at the six crossings, tabulated in doc/cro
 make kit-rules     # LU.b and the wide-metal spacing rules measured on build/gds/hohband_core.gds
 make touchstone    # the whole amplifier with its noise parameters, build/touchstone/hohband_CORNER.s2p
 make model-sweeps  # the model over the band and temperature, doc/model_sweeps.rst and its two plots
+make iip3          # two tones from -50 to -30 dBm at tt on the schematic, fitted and recorded in doc/iip3.rst (not run in CI)
 ```
 
 `signoff` is the project's sign-off tool and is needed by every command above except make layout, make layout-png and make wiring. It simulates every bench at every corner and over mismatch, and holds each figure to its limit. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, and `SIGNOFF FAIL` or `SIGNOFF ERROR` fails the build.
@@ -98,9 +101,9 @@ The benches name no device or node inside hohband_core, so they run unchanged on
 |---|---|
 | cells | one hand-written SPICE subcircuit per block: the blocks hohband_input, hohband_gain, hohband_output, hohband_bias and hohband_decap, the coil model hohband_coil, the core hohband_core and the top level hohband |
 | layout | hohband_core.py, the klayout.db script that draws hohband_core with the blocks as subcells, kit_rules.py, the project's own measurement of LU.b and the wide-metal spacing rules, wiring.py, which sums the extracted wiring of chosen nets, and plot.py, which draws the picture of the core |
-| benches | plain ngspice testbenches (sparam, noise, supply, pulse, iip3, antenna) around a shared fixture of package, reference, trim pins, pad and mixer load, and the noise-shares deck |
+| benches | plain ngspice testbenches (sparam, noise, supply, pulse, iip3, antenna) around a shared fixture of package, reference, trim pins, pad and mixer load, the noise-shares deck and the two-tone sweep deck |
 | model | the behavioural model: noisy two-ports and Touchstone files (twoport.py), the cascade and its band figures (amplifier.py), the command bench (bench.py), the read-back of the Touchstone files (touchstone.py) and the datasheet's sweeps (sweeps.py) |
-| sweeps | the configurations of the runs that make targets take outside the sign-off (the noise shares, the six crossings and the model's fine sweeps), the grouping script of the noise shares and the generator of doc/crossings.rst |
+| sweeps | the configurations of the runs that make targets take outside the sign-off (the noise shares, the two-tone sweep, the six crossings and the model's fine sweeps), the grouping script of the noise shares, the fit of the two-tone sweep and the generator of doc/crossings.rst |
 | signoff | the sign-off configurations of the amplifier and of the drawn core, the locked limits (copied unchanged) and the pending list |
-| tests | known-answer tests of the figures that the benches compute, run on the benches as they are with simple circuits from tests/cases in place of the amplifier, of the grouping of the noise shares, of the crossings table, of the wiring sums, of the kit-rule measurement on small layouts that tests/cases writes at test time, and of the model (a two-stage cascade against the Friis formula, attenuators whose noise figure equals their loss, a correlated two-port against ngspice, garbled Touchstone files); tests/faults holds the planted faults |
-| doc | the datasheet, design notes, the design review table, the crossings table, the model's sweeps and the pictures of the layout and of the model's curves |
+| tests | known-answer tests of the figures that the benches compute, run on the benches as they are with simple circuits from tests/cases in place of the amplifier, of the grouping of the noise shares, of the fit of the two-tone sweep, of the crossings table, of the wiring sums, of the kit-rule measurement on small layouts that tests/cases writes at test time, and of the model (a two-stage cascade against the Friis formula, attenuators whose noise figure equals their loss, a correlated two-port against ngspice, garbled Touchstone files); tests/faults holds the planted faults |
+| doc | the datasheet, design notes, the design review table, the crossings table, the two-tone record, the model's sweeps and the pictures of the layout and of the model's curves |
