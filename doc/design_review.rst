@@ -26,7 +26,7 @@ The plan was reviewed against the specification before the circuit was built, on
      - The gain did not add up stage by stage, so the test signals would have driven Q3 into compression.
      - serious
      - The pulse peaks at 1 mV and the two tones are -45 dBm each. The chain gives about 21 dB at tt, more than the 17 dB budget (see the design notes).
-     - sparam, gain against the incident wave at 4.6 GHz: n1 15.3 dB, n2 12.4 dB, c3 21.8 dB. pulse gain 20.35 dB against an S21 of 20.88 dB at 4.6 GHz, 0.53 dB apart against 0.5 dB, listed as pulse-gain-agreement. On the first cut a pulse of 0.1 mV gave no higher gain, so the gap is linear (the pulse's spectrum reaches beyond the band) and not compression. make iip3 with the slopes is not built yet.
+     - sparam, gain against the incident wave at 4.6 GHz: n1 15.3 dB, n2 12.4 dB, c3 21.8 dB. pulse gain 20.35 dB against an S21 of 20.88 dB at 4.6 GHz, 0.53 dB apart against 0.5 dB, listed as pulse-gain-agreement. On the first cut a pulse of 0.1 mV gave no higher gain, so the gap is linear (the pulse's spectrum reaches beyond the band) and not compression. ``make iip3`` on the schematic at tt (doc/iip3.rst, commit 5c8e96b) gives a gain within 0.6 dB of its small-signal value up to -40 dBm per tone, so the -45 dBm tones of the iip3 bench are not compressed, but 1 dB of compression near -37.5 dBm puts the upper end of the -50 to -30 dBm sweep out of the third-order region, and the products' slope of 2.60 misses 3 +/- 0.3.
    * - 4
      - The noise figure missed 5.5 dB at slow_hot and fast_hot, because the budget left out the device temperature, re, Rb2, the real rb and the real capacitance of RFIN.
      - serious
