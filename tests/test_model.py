@@ -220,3 +220,15 @@ def test_garbled_sweep_fails(tmp_path):
     path.write_text(path.read_text().replace("s_2_1", "s_9_9"))
     with pytest.raises(bench.BenchError, match="not the sweep's"):
         bench.read_sweep(path, 7)
+
+
+@pytest.mark.parametrize("netlist, says", [("cut_core_joined.sp", "xgain on n1"), ("cut_core.sp", "amplifier.sp failed")])
+def test_bench_exits_non_zero_when_a_step_fails(tmp_path, monkeypatch, capsys, netlist, says):
+    # the second case cuts cleanly, but ngspice has no models for its devices
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n.param vdd=1.2 iref=5e-05 trim=4\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / netlist))
+    assert bench.main([]) == 1
+    assert says in capsys.readouterr().err
