@@ -114,3 +114,6 @@ DC block of the stage ports
 
 The gain stage alone
    Driven alone between 50 ohm ports, the gain stage reflects more than it receives. Its S11 is above 0 dB across the band at every corner, up to +0.12 dB at fast_cold, because Ce2 makes the emitter of Q2 capacitive, which turns into a negative resistance at its base. In the amplifier the base sees n1, which R1 and the output of Q1 hold near 400 ohm, and K stays above 44 and B1 above 0.008 from 0.1 to 20 GHz at every corner, with a quiet output window after power-up. The stage must not be driven alone from a low-loss source.
+
+Pulse gain against S21
+   The pulse bench's gain at tt is 20.35 dB, 0.53 dB below the S21 of 20.88 dB at 4.6 GHz, against the 0.5 dB that the review table asks for to show that the pulse is not compressed. The model bench passes the same Gaussian through the S21 of the whole amplifier, taken as linear, and gets 20.29 dB at tt (``signoff sim signoff/hohband.toml model --corner tt``, figure transistor_linear_pulse_gain_db). The gap is therefore linear. With the phase of S21 left out the pulse gain is 20.61 dB, so about 0.27 dB comes from the fall of S21 across the pulse's spectrum and 0.32 dB from the spread of its group delay.

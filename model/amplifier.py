@@ -8,6 +8,9 @@ MIXER_F = 150e-15
 BAND_HZ = (3.1e9, 6.1e9)
 CENTRE_HZ = 4.6e9
 
+# the pulse bench's gaussian at 4.6 GHz, 3 GHz wide at -10 dB
+PULSE_SIGMA_S = 161e-12
+
 
 def cascade(networks):
     """Two-ports in cascade, first to last, with their noise."""
@@ -52,3 +55,19 @@ def band_figures(network):
         "s21_4g6_db": float(network.s_db[at(network, CENTRE_HZ), 1, 0]),
         "nf_4g6_db": float(noise_figure_db(network)[at(network, CENTRE_HZ)]),
     }
+
+
+def pulse_gain_db(network, centre_hz=CENTRE_HZ, sigma_s=PULSE_SIGMA_S, step_s=2e-12, points=2 ** 16):
+    """Peak output over peak input of a gaussian pulse through S21, the network taken as linear.
+
+    S21 is zero outside the network's grid, so the grid must hold the pulse's whole spectrum.
+    """
+    time = (np.arange(points) - points // 2) * step_s
+    pulse = np.exp(-0.5 * (time / sigma_s) ** 2) * np.cos(2 * np.pi * centre_hz * time)
+    frequency = np.fft.rfftfreq(points, step_s)
+    s21 = network.s[:, 1, 0]
+    grid = network.frequency.f
+    response = (np.interp(frequency, grid, s21.real, left=0, right=0)
+                + 1j * np.interp(frequency, grid, s21.imag, left=0, right=0))
+    output = np.fft.irfft(np.fft.rfft(pulse) * response, points)
+    return float(20 * np.log10(np.abs(output).max() / np.abs(pulse).max()))

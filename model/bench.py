@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from model import twoport  # noqa: E402
-from model.amplifier import CENTRE_HZ, MIXER_F, PAD_F, amplifier, at, band_figures  # noqa: E402
+from model.amplifier import CENTRE_HZ, MIXER_F, PAD_F, amplifier, at, band_figures, pulse_gain_db  # noqa: E402
 
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 OSDI = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
@@ -246,6 +246,7 @@ def run(corner_dir, sweep=SWEEP):
         "model_s21_4g6_db": figures["s21_4g6_db"],
         "transistor_s21_4g6_db": float(transistors.s_db[centre, 1, 0]),
         "nf_error_4g6_db": abs(figures["nf_4g6_db"] - band_figures(transistors)["nf_4g6_db"]),
+        "transistor_linear_pulse_gain_db": pulse_gain_db(transistors),
     }
 
 

@@ -11,7 +11,7 @@ CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT))
 
 from model import bench, twoport  # noqa: E402
-from model.amplifier import band_figures, cascade  # noqa: E402
+from model.amplifier import band_figures, cascade, pulse_gain_db  # noqa: E402
 
 T0 = 290.0
 BAND = np.linspace(3.1e9, 6.1e9, 61)
@@ -232,3 +232,41 @@ def test_bench_exits_non_zero_when_a_step_fails(tmp_path, monkeypatch, capsys, n
     monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / netlist))
     assert bench.main([]) == 1
     assert says in capsys.readouterr().err
+
+
+# the linear gain of the pulse
+
+def flat_network(s21, frequency=np.linspace(0.05e9, 20e9, 400)):
+    s = np.zeros((len(frequency), 2, 2), complex)
+    s[:, 1, 0] = s21(frequency)
+    return skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="hz"), s=s, z0=50)
+
+
+def test_pulse_through_a_flat_gain_keeps_its_gain():
+    assert pulse_gain_db(flat_network(lambda f: np.full_like(f, 10.0))) == pytest.approx(20.0, abs=0.01)
+
+
+def test_pulse_through_a_delay_keeps_its_gain():
+    network = flat_network(lambda f: 10.0 * np.exp(-2j * np.pi * f * 0.3e-9))
+    assert pulse_gain_db(network) == pytest.approx(20.0, abs=0.01)
+
+
+@pytest.mark.parametrize("slope", [1.0, -1.0])
+def test_pulse_through_an_exponential_tilt(slope):
+    # exp(k f) times the gaussian spectrum is a gaussian moved by k sigma_f^2 and larger by
+    # exp((k sigma_f)^2 / 2), whichever way the gain tilts
+    rate = slope * np.log(2) / 2e9
+    sigma_f = 1 / (2 * np.pi * 161e-12)
+    network = flat_network(lambda f: 10.0 * np.exp(rate * (f - 4.6e9)))
+    expected = 20.0 + 20 * np.log10(np.exp((rate * sigma_f) ** 2 / 2))
+    assert pulse_gain_db(network) == pytest.approx(expected, abs=0.01)
+
+
+def test_pulse_through_dispersion_loses_gain():
+    # a group delay that changes by 100 ps per GHz spreads the envelope, whose peak falls by
+    # (1 + (D / (2 pi sigma_t^2))^2)^(-1/4)
+    dispersion = 1e-19
+    network = flat_network(lambda f: 10.0 * np.exp(-1j * np.pi * dispersion * (f - 4.6e9) ** 2))
+    spread = dispersion / (2 * np.pi * 161e-12 ** 2)
+    expected = 20.0 + 20 * np.log10((1 + spread ** 2) ** -0.25)
+    assert pulse_gain_db(network) == pytest.approx(expected, abs=0.03)
