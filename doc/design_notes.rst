@@ -117,3 +117,6 @@ The gain stage alone
 
 Pulse gain against S21
    The pulse bench's gain at tt is 20.35 dB, 0.53 dB below the S21 of 20.88 dB at 4.6 GHz, against the 0.5 dB that the review table asks for to show that the pulse is not compressed. The model bench passes the same Gaussian through the S21 of the whole amplifier, taken as linear, and gets 20.29 dB at tt (``signoff sim signoff/hohband.toml model --corner tt``, figure transistor_linear_pulse_gain_db). The gap is therefore linear. With the phase of S21 left out the pulse gain is 20.61 dB, so about 0.27 dB comes from the fall of S21 across the pulse's spectrum and 0.32 dB from the spread of its group delay.
+
+Singular matrix in a stage run
+   At the crossing slow_cold_hivdd the run of the input stage alone warned of a singular matrix at a floating net of the extracted core (net_160_95_15) before dynamic gmin stepping found the operating point, and the bench took the warning for a failure. Its collector currents equalled those of the whole amplifier to within 1e-8. The bench now fails a run on a singular matrix only when gmin stepping does not clear it, and still on any error, failed stepping or transient operating point.

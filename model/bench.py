@@ -189,6 +189,24 @@ def read_currents(path):
     return np.array([float(value) for value in values])
 
 
+def log_failures(log):
+    """Lines of an ngspice log that void its run.
+
+    A singular matrix that dynamic gmin stepping then clears is a note of the operating point's
+    first steps (a floating net of the extracted core does it at some corners), not a failure.
+    """
+    failed = []
+    pending = None
+    for line in log.splitlines():
+        if re.search(r"\berror\b|timestep too small|stepping failed|transient op", line, re.I):
+            failed.append(line)
+        elif re.search(r"singular matrix", line, re.I):
+            pending = pending or line
+        elif re.search(r"gmin stepping completed", line, re.I):
+            pending = None
+    return failed + ([pending] if pending else [])
+
+
 def simulate(name, text, corner_dir, points):
     (corner_dir / f"{name}.sp").write_text(text)
     for stale in (f"{name}.dat", f"{name}.op"):
@@ -196,8 +214,7 @@ def simulate(name, text, corner_dir, points):
     with open(corner_dir / f"{name}.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=corner_dir, stdout=log,
                                 stderr=subprocess.STDOUT)
-    failed = [line for line in (corner_dir / f"{name}.log").read_text().splitlines()
-              if re.search(r"\berror\b|singular|timestep too small", line, re.I)]
+    failed = log_failures((corner_dir / f"{name}.log").read_text())
     if result.returncode or failed:
         raise BenchError(f"{name}.sp failed: {failed[0] if failed else f'exit {result.returncode}'}")
     return read_sweep(corner_dir / f"{name}.dat", points), read_currents(corner_dir / f"{name}.op")

@@ -270,3 +270,16 @@ def test_pulse_through_dispersion_loses_gain():
     spread = dispersion / (2 * np.pi * 161e-12 ** 2)
     expected = 20.0 + 20 * np.log10((1 + spread ** 2) ** -0.25)
     assert pulse_gain_db(network) == pytest.approx(expected, abs=0.03)
+
+
+@pytest.mark.parametrize("log, failing", [
+    ("Warning: singular matrix:  check node x\nNote: Starting dynamic gmin stepping\n"
+     "Note: Dynamic gmin stepping completed\nCircuit: case\n", []),
+    ("Warning: singular matrix:  check node x\nCircuit: case\n", ["Warning: singular matrix:  check node x"]),
+    ("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n",
+     ["Warning: Dynamic gmin stepping failed"]),
+    ("Note: Transient op started\n", ["Note: Transient op started"]),
+    ("Error: no such vector s_2_1\n", ["Error: no such vector s_2_1"]),
+])
+def test_log_failures(log, failing):
+    assert bench.log_failures(log) == failing
