@@ -59,7 +59,7 @@ bias_q2_mismatch misses on the extracted core only because the extracted netlist
 
 `signoff run signoff/hohband_core.toml` signs off the drawn core as an analog cell: the kit's DRC with no error, LVS of the whole core against cells/hohband_core.sp and its five blocks, and the row function_drawn (pulse gain of 12 dB or more on the extracted core at tt, slow_hot and fast_cold). Its planted fault, a VDDF strap to R1 drawn without its vias, must fail LVS. `make kit-rules` measures LU.b and the wide-metal spacing rules on the same GDS with a script of the project's own.
 
-`make crossings` runs every bench once, outside CI, at six crossings that the corners above leave out: the slow corner cold at 1.32 V, the fast corner hot at 1.08 V, and slow transistors with fast passives or fast transistors with slow passives, each at 85 C and 1.08 V and at -20 C and 1.32 V. doc/crossings.rst holds the table, from the extracted core. Every row that holds at every corner is met at the six crossings, and the noise figure is highest with slow transistors and fast passives at 85 C (5.18 dB).
+`make crossings` runs every bench once, outside CI, at six crossings that the corners above leave out: the slow corner cold at 1.32 V, the fast corner hot at 1.08 V, and slow transistors with fast passives or fast transistors with slow passives, each at 85 C and 1.08 V and at -20 C and 1.32 V. doc/crossings.rst holds the table, from the extracted core. Every row that holds at every corner is met at the six crossings, and the noise figure is highest with slow transistors and fast passives at 85 C (5.18 dB). The model agrees with the transistors within 0.022 dB at 4.6 GHz at every crossing.
 
 The behavioural model in model/ cascades the pad, the three stages and the mixer's capacitance with scikit-rf, each stage a noisy two-port (S-parameters with the correlation matrix of its noise). Its command bench `model` simulates each stage alone on the extracted core, cut at n1 and n2 and driven between 50 ohm ports, and the whole amplifier in the same run, writes them as Touchstone files and compares the model's S21 at 4.6 GHz with the transistors'. The model's own band figures are held to the specification's limits as rows of the project. Two planted circuit faults run in the same sign-off. Ce2 drawn at 3.8 um in place of 38 um (tests/faults/ce2_decimal_slip.patch) drops the model's lowest S21 to 9.85 dB at slow_hot, and the reference of Q1 drawn without its emitter resistor (tests/faults/missing_rer1_input.patch) drops Ic1 to 0.544 to 0.576 mA at every corner, so model_s21_min and bias_q1 fail on them.
 
