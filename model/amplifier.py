@@ -44,16 +44,16 @@ def at(network, frequency_hz):
 
 def band_figures(network):
     keep = in_band(network)
-    s21 = network.s_db[keep, 1, 0]
-    s11 = network.s_db[keep, 0, 0]
-    nf = noise_figure_db(network)[keep]
+    centre = at(network, CENTRE_HZ)
+    s21 = network.s_db[:, 1, 0]
+    nf = noise_figure_db(network)
     return {
-        "s21_min_db": float(s21.min()),
-        "s21_ripple_db": float(s21.max() - s21.min()),
-        "s11_max_db": float(s11.max()),
-        "nf_max_db": float(nf.max()),
-        "s21_4g6_db": float(network.s_db[at(network, CENTRE_HZ), 1, 0]),
-        "nf_4g6_db": float(noise_figure_db(network)[at(network, CENTRE_HZ)]),
+        "s21_min_db": float(s21[keep].min()),
+        "s21_ripple_db": float(s21[keep].max() - s21[keep].min()),
+        "s11_max_db": float(network.s_db[keep, 0, 0].max()),
+        "nf_max_db": float(nf[keep].max()),
+        "s21_4g6_db": float(s21[centre]),
+        "nf_4g6_db": float(nf[centre]),
     }
 
 

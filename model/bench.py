@@ -20,6 +20,7 @@ SWEEP = (0.1e9, 20e9, 399)
 
 # the core is cut where each stage's coupling capacitor meets the stage before it
 CUTS = [("n1", "xgain", "gain_in"), ("n2", "xout", "output_in")]
+CUT_PORTS = [name for net, _, far in CUTS for name in (net, far)]
 
 # the ports of each stage, and the stage inputs and outputs that rest on 50 ohm meanwhile
 STAGES = {
@@ -27,7 +28,7 @@ STAGES = {
     "gain": ("gain_in", "n2", ["rfin", "output_in", "rfout"]),
     "output": ("output_in", "rfout", ["rfin", "gain_in"]),
 }
-BIASED = {"n1", "n2"}
+BIASED = {net for net, _, _ in CUTS}
 
 # dc currents of the coils that feed or return each stage
 CURRENTS = ["l.{}.xl1.lcoil", "l.{}.xlp.lcoil", "l.{}.xlc.lcoil"]
@@ -62,9 +63,7 @@ def cut_core(text):
     which the cascade joins again, so a shunt element on the cut net counts once either way.
     """
     lines = subckt(text, "hohband_core")
-    header = lines[0].split()
-    lines[0] = " ".join(["hohband_core_cut", *header[2:], *(far for _, _, far in CUTS)])
-    lines[0] = ".subckt " + lines[0]
+    lines[0] = " ".join([".subckt hohband_core_cut", *lines[0].split()[2:], *(far for _, _, far in CUTS)])
     for net, instance, far in CUTS:
         moved = 0
         for number, line in enumerate(lines[1:-1], start=1):
@@ -85,8 +84,7 @@ def cut_core(text):
 def cut_top(text):
     """hohband with the cut core, and the cut nets and stage outputs brought out."""
     lines = subckt(text, "hohband")
-    extra = ["n1", "gain_in", "n2", "output_in"]
-    lines[0] = " ".join([".subckt hohband_cut", *lines[0].split()[2:], *extra])
+    lines[0] = " ".join([".subckt hohband_cut", *lines[0].split()[2:], *CUT_PORTS])
     cores = [number for number, line in enumerate(lines) if line.split()[:1] == ["xcore"]]
     if len(cores) != 1:
         raise BenchError("hohband has no single xcore instance")
@@ -142,7 +140,7 @@ def control(instance, name, sweep):
 
 def stage_deck(stage, corner_dir, sweep=SWEEP):
     first, second, rest = STAGES[stage]
-    dut = "xdut rfin rfout vdd 0 ibias trim2 trim1 trim0 n1 gain_in n2 output_in hohband_cut"
+    dut = " ".join(["xdut rfin rfout vdd 0 ibias trim2 trim1 trim0", *CUT_PORTS, "hohband_cut"])
     lines = deck(f"hohband model, {stage} stage alone", dut, [first, second], rest, corner_dir)
     return "\n".join(lines + control("xdut", stage, sweep)) + "\n"
 

@@ -12,9 +12,11 @@ import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "sweeps"))
 
 from model import twoport  # noqa: E402
 from model.amplifier import CENTRE_HZ, amplifier, at, band_figures  # noqa: E402
+from tables import simple_table  # noqa: E402
 
 CORNERS = ["tt", "slow_hot", "slow_cold", "fast_cold", "fast_hot"]
 STAGES = ["input", "gain", "output"]
@@ -89,12 +91,7 @@ def plot_temperature(rows, path):
 def table(rows, first):
     columns = [first, "S21 min", "ripple", "S11 max", "NF max", "S21 4.6 GHz", "NF 4.6 GHz"]
     keys = ["s21_min_db", "s21_ripple_db", "s11_max_db", "nf_max_db", "s21_4g6_db", "nf_4g6_db"]
-    cells = [[str(row["name"])] + [f"{row[key]:.2f}" for key in keys] for row in rows]
-    widths = [max(len(text) for text in column) for column in zip(columns, *cells)]
-    rule = "  ".join("=" * width for width in widths)
-    lines = [rule, "  ".join(text.ljust(width) for text, width in zip(columns, widths)).rstrip(), rule]
-    lines += ["  ".join(text.ljust(width) for text, width in zip(row, widths)).rstrip() for row in cells]
-    return lines + [rule]
+    return simple_table(columns, [[row["name"]] + [f"{row[key]:.2f}" for key in keys] for row in rows])
 
 
 def main(arguments):

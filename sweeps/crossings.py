@@ -7,6 +7,9 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "sweeps"))
+
+from tables import simple_table  # noqa: E402
 
 
 class CrossingError(Exception):
@@ -106,14 +109,6 @@ def collect(config, runs):
                 raise CrossingError(f"{bench} at {corner['name']} exited {status}, "
                                     f"which disagrees with the rows' limits")
     return shown, left_out, crossings, figures
-
-
-def simple_table(header, lines):
-    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *lines)]
-    rule = "  ".join("=" * width for width in widths)
-    def join(cells):
-        return "  ".join(str(cell).ljust(width) for cell, width in zip(cells, widths)).rstrip()
-    return [rule, join(header), rule] + [join(line) for line in lines] + [rule]
 
 
 def binding_everywhere(row):

@@ -6,6 +6,10 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from tables import simple_table  # noqa: E402
+
 Z0 = 50.0
 TONES = {"tone_4g60": 4.60e9, "tone_4g62": 4.62e9}
 PRODUCTS = {"im3_4g58": 4.58e9, "im3_4g64": 4.64e9}
@@ -124,15 +128,6 @@ def fit(levels):
     return {"slopes": slopes, "misses": misses, "iip3_fit_dbm": float(crossing),
             "oip3_fit_dbm": float(fundamental_offset + fundamental_slope * crossing),
             "iip3_point_dbm": point[0]["iip3_dbm"]}
-
-
-def simple_table(header, rows):
-    widths = [max(len(cell) for cell in column) for column in zip(header, *rows)]
-    rule = "  ".join("=" * width for width in widths)
-
-    def join(cells):
-        return "  ".join(cell.ljust(width) for cell, width in zip(cells, widths)).rstrip()
-    return [rule, join(header), rule, *[join(row) for row in rows], rule]
 
 
 def label(name):
