@@ -107,13 +107,13 @@ Behavioural model
 The notes in this section come from the model bench (``signoff sim signoff/hohband.toml model``) and from its fine sweep (``signoff sim sweeps/model.toml model_fine``), one corner at a time.
 
 Stages from the schematic
-   A model built from the stage schematics cannot agree with the extracted core. The schematic gives an S21 of 23.94 dB at 4.6 GHz at tt against 20.88 dB on the extracted core, because the drawn wiring on the emitter node, n1 and n2 is not in the schematic and the coils were retuned to it. The model bench therefore simulates each stage on the extracted core itself, cut where the next stage's coupling capacitor meets n1 and n2. The rest of the core stays in place and biased, its stage inputs resting on 50 ohm, so each stage runs at the amplifier's own operating point (the bench stops if a collector current differs by more than 1%). A shunt element on a cut net counts once in the cascade whichever side it is put on, so the cut adds no error of its own. The S21 of the model then lies within 0.05 dB of the whole amplifier at 4.6 GHz at every corner.
+   A model built from the stage schematics cannot agree with the extracted core. The schematic gives an S21 of 23.94 dB at 4.6 GHz at tt (``signoff sim signoff/hohband.toml sparam --corner tt --schematic``) against 20.88 dB on the extracted core, because the drawn wiring on the emitter node, n1 and n2 is not in the schematic and the coils were retuned to it. The model bench therefore simulates each stage on the extracted core itself, cut where the next stage's coupling capacitor meets n1 and n2. The rest of the core stays in place and biased, its stage inputs resting on 50 ohm, so each stage runs at the amplifier's own operating point (the bench stops if a collector current differs by more than 1%). A shunt element on a cut net counts once in the cascade whichever side it is put on, so the cut adds no error of its own. The S21 of the model then lies within 0.033 dB of the whole amplifier at 4.6 GHz at every corner in ``signoff run signoff/hohband.toml`` at commit 74f5f34 (row model_agreement, extracted).
 
 DC block of the stage ports
-   The ports on n1 and n2 first met the collectors through a 1 F capacitor. The model's S21 then jumped by about 0.1 dB at 3.6, 4.63 and 5.46 GHz in the 10 MHz sweep at tt, while the whole amplifier was smooth, because an admittance of 3e10 S at 4.6 GHz costs the sparse solver its precision. With 100 nF (0.02 ohm at 0.1 GHz) the sweep is smooth, and the model stays within 0.09 dB of the whole amplifier across the band.
+   The ports on n1 and n2 first met the collectors through a 1 F capacitor. The model's S21 then jumped by about 0.1 dB at 3.6, 4.63 and 5.46 GHz in the 10 MHz sweep at tt, while the whole amplifier was smooth, because an admittance of 3e10 S at 4.6 GHz costs the sparse solver its precision. With 100 nF (0.02 ohm at 0.1 GHz) the sweep is smooth, and the model stays within 0.09 dB of the whole amplifier across the band at tt (``signoff sim sweeps/model.toml model_fine --corner tt``, extracted).
 
 The gain stage alone
-   Driven alone between 50 ohm ports, the gain stage reflects more than it receives. Its S11 is above 0 dB across the band at every corner, up to +0.12 dB at fast_cold, because Ce2 makes the emitter of Q2 capacitive, which turns into a negative resistance at its base. In the amplifier the base sees n1, which R1 and the output of Q1 hold near 400 ohm, and K stays above 44 and B1 above 0.008 from 0.1 to 20 GHz at every corner, with a quiet output window after power-up. The stage must not be driven alone from a low-loss source.
+   Driven alone between 50 ohm ports, the gain stage reflects more than it receives. Its S11 is above 0 dB across the band at every corner, up to +0.12 dB at fast_cold (stage_gain.s2p of ``make model-sweeps`` at commit 7def497, extracted), because Ce2 makes the emitter of Q2 capacitive, which turns into a negative resistance at its base. In the amplifier the base sees n1, which R1 and the output of Q1 hold near 400 ohm, and K stays above 44 and B1 above 0.008 from 0.1 to 20 GHz at every corner, with a quiet output window after power-up (``signoff run signoff/hohband.toml`` at commit 74f5f34, extracted). The stage must not be driven alone from a low-loss source.
 
 Pulse gain against S21
    The pulse bench's gain at tt is 20.35 dB, 0.53 dB below the S21 of 20.88 dB at 4.6 GHz, against the 0.5 dB that the review table asks for to show that the pulse is not compressed. The model bench passes the same Gaussian through the S21 of the whole amplifier, taken as linear, and gets 20.29 dB at tt (``signoff sim signoff/hohband.toml model --corner tt``, figure transistor_linear_pulse_gain_db). The gap is therefore linear. With the phase of S21 left out the pulse gain is 20.61 dB, so about 0.27 dB comes from the fall of S21 across the pulse's spectrum and 0.32 dB from the spread of its group delay.
