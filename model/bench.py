@@ -225,6 +225,15 @@ def spiceinit(corner_dir):
     (corner_dir / ".spiceinit").write_text(text)
 
 
+def stage_file(folder, stage):
+    return folder / f"stage_{stage}.s2p"
+
+
+def model_from(folder):
+    """The model's amplifier from the stage files that one run of this bench wrote in folder."""
+    return amplifier([twoport.read(stage_file(folder, stage)) for stage in STAGES])
+
+
 def run(corner_dir, sweep=SWEEP):
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     (corner_dir / "cut.spice").write_text(cut_core(netlist) + cut_top((ROOT / "cells" / "hohband.sp").read_text()))
@@ -236,18 +245,16 @@ def run(corner_dir, sweep=SWEEP):
     whole = twoport.noisy_network(*whole_sweep, name="hohband")
     twoport.write(whole, corner_dir / "hohband.s2p")
 
-    stages = []
     for stage in STAGES:
         stage_sweep, currents = simulate(stage, stage_deck(stage, corner_dir, sweep), corner_dir,
                                          sweep[2])
         # each stage must sit at the amplifier's own operating point
         if np.any(np.abs(currents / whole_currents - 1) > 0.01):
             raise BenchError(f"{stage} stage: currents {currents} mA against {whole_currents} mA")
-        path = twoport.write(twoport.noisy_network(*stage_sweep, name=f"stage_{stage}"),
-                             corner_dir / f"stage_{stage}.s2p")
-        stages.append(twoport.read(path))
+        twoport.write(twoport.noisy_network(*stage_sweep, name=f"stage_{stage}"),
+                      stage_file(corner_dir, stage))
 
-    model = amplifier(stages)
+    model = model_from(corner_dir)
     transistors = twoport.read(corner_dir / "hohband.s2p")
     figures = band_figures(model)
     centre = at(model, CENTRE_HZ)

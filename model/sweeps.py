@@ -15,11 +15,13 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "sweeps"))
 
 from model import twoport  # noqa: E402
-from model.amplifier import CENTRE_HZ, amplifier, at, band_figures  # noqa: E402
+from model.amplifier import CENTRE_HZ, at, band_figures  # noqa: E402
+from model.bench import model_from  # noqa: E402
 from tables import simple_table  # noqa: E402
 
 CORNERS = ["tt", "slow_hot", "slow_cold", "fast_cold", "fast_hot"]
-STAGES = ["input", "gain", "output"]
+# the project's rows on the model's band figures, whose limits the curves are drawn against
+LIMIT_ROWS = {"s21": ("model_s21_min", "min"), "s11": ("model_s11", "max"), "nf": ("model_noise_figure", "max")}
 
 
 class SweepError(Exception):
@@ -39,25 +41,41 @@ def temperature_corners(config):
     return found
 
 
+def spec_rows(config):
+    """The [[spec]] rows of a configuration and of the ones that it includes, by name."""
+    with open(config, "rb") as handle:
+        data = tomllib.load(handle)
+    rows = spec_rows(ROOT / data["include"]) if "include" in data else {}
+    rows.update({row["name"]: row for row in data.get("spec", [])})
+    return rows
+
+
+def limits(config):
+    rows = spec_rows(config)
+    missing = [name for name, _ in LIMIT_ROWS.values() if name not in rows]
+    if missing:
+        raise SweepError(f"{config}: no row {', '.join(missing)}")
+    return {curve: rows[name][bound] for curve, (name, bound) in LIMIT_ROWS.items()}
+
+
 def model_at(runs, corner):
     """The model's amplifier at one corner, from the stage files of that corner's own run."""
     folder = runs / corner
     if not folder.is_dir():
         raise SweepError(f"{folder}: no run at {corner}")
-    return amplifier([twoport.read(folder / f"stage_{stage}.s2p") for stage in STAGES])
+    return model_from(folder)
 
 
-def plot_band(models, path):
+def plot_band(models, limit, path):
     figure, axes = plt.subplots(3, 1, figsize=(6.0, 7.2), sharex=True)
     for corner, network in models.items():
         frequency = network.frequency.f / 1e9
         axes[0].plot(frequency, network.s_db[:, 1, 0], label=corner)
         axes[1].plot(frequency, network.s_db[:, 0, 0], label=corner)
         axes[2].plot(frequency, twoport.noise_figure_db(network), label=corner)
-    limits = [(12, "min"), (-8, "max"), (5.5, "max")]
     labels = ["S21 (dB)", "S11 (dB)", "NF (dB)"]
-    for axis, (limit, _), label in zip(axes, limits, labels):
-        axis.axhline(limit, color="black", linestyle="--", linewidth=0.8)
+    for axis, curve, label in zip(axes, ["s21", "s11", "nf"], labels):
+        axis.axhline(limit[curve], color="black", linestyle="--", linewidth=0.8)
         axis.set_ylabel(label)
         axis.grid(True, linewidth=0.3)
     axes[0].legend(fontsize=7, ncol=3)
@@ -67,17 +85,17 @@ def plot_band(models, path):
     plt.close(figure)
 
 
-def plot_temperature(rows, path):
+def plot_temperature(rows, limit, path):
     temps = [row["temp"] for row in rows]
     figure, axes = plt.subplots(2, 1, figsize=(6.0, 5.0), sharex=True)
     axes[0].plot(temps, [row["s21_min_db"] for row in rows], "o-", label="S21 min in band")
     axes[0].plot(temps, [row["s21_4g6_db"] for row in rows], "s-", label="S21 at 4.6 GHz")
-    axes[0].axhline(12, color="black", linestyle="--", linewidth=0.8)
+    axes[0].axhline(limit["s21"], color="black", linestyle="--", linewidth=0.8)
     axes[0].set_ylabel("gain (dB)")
     axes[0].legend(fontsize=7)
     axes[1].plot(temps, [row["nf_max_db"] for row in rows], "o-", label="NF max in band")
     axes[1].plot(temps, [row["nf_4g6_db"] for row in rows], "s-", label="NF at 4.6 GHz")
-    axes[1].axhline(5.5, color="black", linestyle="--", linewidth=0.8)
+    axes[1].axhline(limit["nf"], color="black", linestyle="--", linewidth=0.8)
     axes[1].set_ylabel("noise figure (dB)")
     axes[1].set_xlabel("temperature (C), tt, 1.2 V")
     axes[1].legend(fontsize=7)
@@ -104,6 +122,7 @@ def main(arguments):
 
     try:
         temperatures = temperature_corners(options.config)
+        limit = limits(options.config)
         models = {corner: model_at(options.runs, corner) for corner in CORNERS}
         corner_rows = [{"name": corner, **band_figures(network)} for corner, network in models.items()]
         temperature_rows = []
@@ -118,8 +137,8 @@ def main(arguments):
         print(f"model sweeps: {error}", file=sys.stderr)
         return 1
 
-    plot_band(models, options.doc / "model_band.png")
-    plot_temperature(temperature_rows, options.doc / "model_temperature.png")
+    plot_band(models, limit, options.doc / "model_band.png")
+    plot_temperature(temperature_rows, limit, options.doc / "model_temperature.png")
     lines = [
         "Model sweeps",
         "============",
