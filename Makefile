@@ -1,6 +1,6 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/hohband.toml
-BENCHES := sparam noise supply pulse iip3 antenna model
+BENCHES := sparam noise supply pulse iip3 antenna coil edge model
 VENV := build/venv
 SYSTEM_PYTHON := $(firstword $(wildcard /usr/bin/python3) python3)
 PYTHON := $(VENV)/bin/python
@@ -16,8 +16,8 @@ CROSSINGS := slow_cold_hivdd fast_hot_lovdd slow_fastrc_hot slow_fastrc_cold fas
 KLAYOUT ?= klayout
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all typical test unit signoff bias-spread pending layout layout-png wiring noise-shares kit-rules crossings \
-	touchstone model-sweeps iip3
+.PHONY: all typical test unit signoff bias-spread pending layout layout-png wiring wiring-budget noise-shares kit-rules \
+	crossings touchstone model-sweeps iip3 resistance
 
 all: typical
 
@@ -28,7 +28,7 @@ typical: layout $(PYTHON)
 	    cat build/signoff/hohband.sim.$$bench/spec/table.md; echo; \
 	done
 
-test: unit kit-rules signoff bias-spread pending
+test: unit kit-rules wiring-budget signoff bias-spread pending
 
 $(PYTHON): tests/requirements.txt
 	$(SYSTEM_PYTHON) -m venv $(VENV)
@@ -54,8 +54,13 @@ pending:
 	@cat signoff/pending
 
 # the drawn core, and each drawn block alone for its own checks
+# The kit's PCell loader writes its preprocessed modules under one fixed name in the temporary
+# folder and deletes them after loading, so two drawings at once (the sign-off builds its faults
+# side by side) can lose each other's file. Each drawing gets a temporary folder of its own.
 layout:
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/hohband_core.py
+	@set -e; scratch=$$(mktemp -d); \
+	TMPDIR=$$scratch KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/hohband_core.py \
+	    && status=0 || status=$$?; rm -rf $$scratch; exit $$status
 
 # the picture of the core in doc/, drawn from the GDS
 layout-png: layout
@@ -65,6 +70,11 @@ layout-png: layout
 wiring:
 	$(SYSTEM_PYTHON) layout/wiring.py build/signoff/hohband/netlists/hohband_core.spice rfin emit n1 n2 c3 rfout
 
+# resistance of the drawn emitter and base wiring of q1 and qr1 against its budget
+# exits 1 on a figure over budget and 2 when a device, pin or net is not found
+wiring-budget: $(PYTHON) layout
+	$(PYTHON) layout/wiring.py budget build/gds/hohband_core.gds hohband_core
+
 # shares of the noise factor by device group, on the schematic
 noise-shares:
 	$(SIGNOFF) sim -j 2 sweeps/schematic.toml noise_shares --corner tt,slow_hot --schematic
@@ -73,7 +83,8 @@ noise-shares:
 kit-rules: $(PYTHON) layout
 	$(PYTHON) layout/kit_rules.py build/gds/hohband_core.gds hohband_core
 
-# every bench once at each crossing, two runs at a time, then doc/crossings.rst from the runs
+# every bench once at each crossing, two runs at a time, the noise with mismatch at the worst crossing,
+# then doc/crossings.rst from the runs
 # signoff sim exits 1 when a row misses, so each run's status is kept and judged by the generator
 crossings: layout $(PYTHON)
 	@set -e; rm -rf build/crossings; mkdir -p build/crossings; \
@@ -83,6 +94,10 @@ crossings: layout $(PYTHON)
 	xargs -n 2 -P 2 sh -c '$(SIGNOFF) sim sweeps/crossings.toml $$2 --corner $$1 --samples 0 -j 1 \
 	    --out build/crossings/$$1/$$2 > build/crossings/$$1.$$2.log 2>&1; status=$$?; \
 	    echo $$status > build/crossings/$$1.$$2.status; echo "crossing $$1 $$2: exit $$status"' crossing
+	@$(SIGNOFF) sim sweeps/crossings.toml noise --corner slow_fastrc_hot --samples 30 -j 2 \
+	    --out build/crossings/slow_fastrc_hot/noise_mismatch > build/crossings/slow_fastrc_hot.noise.mismatch.log 2>&1 \
+	    && status=0 || status=$$?; echo $$status > build/crossings/slow_fastrc_hot.noise.mismatch.status; \
+	    echo "crossing slow_fastrc_hot noise with 30 mismatch samples: exit $$status"
 	$(SYSTEM_PYTHON) sweeps/crossings.py sweeps/crossings.toml build/crossings doc/crossings.rst
 
 # the whole amplifier on the extracted core with its noise parameters, one Touchstone file per corner,
@@ -104,6 +119,20 @@ model-sweeps: layout $(PYTHON)
 	    --corner $(subst $(space),$(comma),$(CORNERS) $(TEMPERATURES)) --samples 0 --out build/model-sweeps
 	$(PYTHON) model/sweeps.py sweeps/model.toml build/model-sweeps/spec/model_fine doc \
 	    --source "make model-sweeps at commit $$(git describe --always --dirty --abbrev=12), $$(date -u +%Y-%m-%d)"
+
+# sparam and noise at tt and slow_hot on the core extracted with wire resistance, recorded in doc/resistance.rst
+# signoff sim exits 1 when a row misses, so each run's status is kept and the record says what missed
+resistance: layout
+	@set -e; rm -rf build/resistance; mkdir -p build/resistance; \
+	commit=$$(git describe --always --dirty --abbrev=12); \
+	for bench in sparam noise; do \
+	    $(SIGNOFF) sim -j 2 sweeps/resistance.toml $$bench --corner tt,slow_hot --samples 0 \
+	        --out build/resistance/$$bench > build/resistance/$$bench.log 2>&1 && status=0 || status=$$?; \
+	    echo $$status > build/resistance/$$bench.status; echo "resistance $$bench: exit $$status"; \
+	done; \
+	$(SYSTEM_PYTHON) sweeps/resistance.py sweeps/resistance.toml build/resistance doc/resistance.rst \
+	    --commit $$commit --date $$(date -u +%Y-%m-%d) \
+	    --command "signoff sim sweeps/resistance.toml BENCH --corner tt,slow_hot --samples 0"
 
 # the two tones from -50 to -30 dBm at tt on the schematic, fitted and recorded in doc/iip3.rst
 # A slope out of tolerance is written into the record as FAILED and the target still exits 0, because the

@@ -2,15 +2,15 @@ hohband match and bias with an antenna that shorts rfin to vss at dc
 .include benches/fixture.sp
 
 vsup sup 0 {vdd}
-iref 0 ibias {iref}
-vtrim2 trimsrc2 0 {vdd*floor(trim/4)}
-vtrim1 trimsrc1 0 {vdd*(floor(trim/2)-2*floor(trim/4))}
-vtrim0 trimsrc0 0 {vdd*(trim-2*floor(trim/2))}
+iref vss ibias {iref}
+vtrim2 trimsrc2 vss {vdd*floor(trim/4)}
+vtrim1 trimsrc1 vss {vdd*(floor(trim/2)-2*floor(trim/4))}
+vtrim0 trimsrc0 vss {vdd*(trim-2*floor(trim/2))}
 
 * antenna or preselect filter with a dc path to vss
 lantenna rfin 0 1u
 vport1 rfin 0 dc 0 ac 1 portnum 1 z0=50
-vport2 rfout 0 dc 0 ac 0 portnum 2 z0=50
+vport2 rfout vss dc 0 ac 0 portnum 2 z0=50
 
 .control
 op

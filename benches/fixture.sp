@@ -5,11 +5,11 @@
 .include cells/hohband_core.sp
 .include cells/hohband.sp
 
-xdut rfin rfout vdd 0 ibias trim2 trim1 trim0 hohband
+xdut rfin rfout vdd vss vssrf ibias trim2 trim1 trim0 hohband
 
 * package, reference and trim pins, shared with the model's decks
 .include benches/chip.sp
 
 * pad and protection on rfin, mixer input on rfout
-cpad rfin 0 100f
-cmixer rfout 0 150f
+cpad rfin vssrf 100f
+cmixer rfout vss 150f

@@ -2,10 +2,10 @@ hohband two tones at 4.6 GHz, swept from -50 to -30 dBm
 .include benches/fixture.sp
 
 vsup sup 0 {vdd}
-iref 0 ibias {iref}
-vtrim2 trimsrc2 0 {vdd*floor(trim/4)}
-vtrim1 trimsrc1 0 {vdd*(floor(trim/2)-2*floor(trim/4))}
-vtrim0 trimsrc0 0 {vdd*(trim-2*floor(trim/2))}
+iref vss ibias {iref}
+vtrim2 trimsrc2 vss {vdd*floor(trim/4)}
+vtrim1 trimsrc1 vss {vdd*(floor(trim/2)-2*floor(trim/4))}
+vtrim0 trimsrc0 vss {vdd*(trim-2*floor(trim/2))}
 
 * two tones at 4.60 and 4.62 GHz with the source of the two-tone bench, stepped by alterparam below
 .param pin_dbm=-45
@@ -13,9 +13,9 @@ vtrim0 trimsrc0 0 {vdd*(trim-2*floor(trim/2))}
 vtone1 src mid dc 0 sin(0 {vtone} 4.6g)
 vtone2 mid 0 dc 0 sin(0 {vtone} 4.62g)
 rsrc src rfin 50
-rload rfout 0 50
+rload rfout vss 50
 
-.save v(rfout) v(src) v(mid)
+.save v(rfout) v(vss) v(src) v(mid)
 .tran 2.5p 100n 50n 2.5p
 
 * one window of 50 ns per level, measured and fitted by sweeps/iip3.py
@@ -28,8 +28,9 @@ foreach level -50 -47.5 -45 -42.5 -40 -37.5 -35 -32.5 -30
   alterparam pin_dbm = $level
   reset
   run
-  linearize v(rfout) v(src) v(mid)
-  wrdata tones{$&levels}.txt v(rfout) v(src) v(mid)
+  linearize v(rfout) v(vss) v(src) v(mid)
+  let output = v(rfout) - v(vss)
+  wrdata tones{$&levels}.txt output v(src) v(mid)
   destroy all
 end
 print levels

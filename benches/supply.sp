@@ -3,14 +3,14 @@ hohband supply ripple, 1 to 100 MHz
 
 * ripple from the supply source, behind the package
 vsup sup 0 dc {vdd} ac 1
-iref 0 ibias {iref}
-vtrim2 trimsrc2 0 {vdd*floor(trim/4)}
-vtrim1 trimsrc1 0 {vdd*(floor(trim/2)-2*floor(trim/4))}
-vtrim0 trimsrc0 0 {vdd*(trim-2*floor(trim/2))}
+iref vss ibias {iref}
+vtrim2 trimsrc2 vss {vdd*floor(trim/4)}
+vtrim1 trimsrc1 vss {vdd*(floor(trim/2)-2*floor(trim/4))}
+vtrim0 trimsrc0 vss {vdd*(trim-2*floor(trim/2))}
 
 * rf ports terminated
 rsrc rfin 0 50
-rload rfout 0 50
+rload rfout vss 50
 
 .control
 op
@@ -21,10 +21,10 @@ let ic3_ma = 1e3*i(l.xdut.xlc.lcoil)
 print ic1_ma ic2_ma ic3_ma
 
 ac dec 20 1meg 100meg
-let psr_max_db = vecmax(db(v(rfout)))
-let ripple_n1_db = vecmax(db(v(xdut.n1)))
-let ripple_n2_db = vecmax(db(v(xdut.n2)))
-let ripple_c3_db = vecmax(db(v(xdut.c3)))
+let psr_max_db = vecmax(db(v(rfout) - v(vss)))
+let ripple_n1_db = vecmax(db(v(xdut.n1) - v(vss)))
+let ripple_n2_db = vecmax(db(v(xdut.n2) - v(vss)))
+let ripple_c3_db = vecmax(db(v(xdut.c3) - v(vss)))
 print psr_max_db ripple_n1_db ripple_n2_db ripple_c3_db
 .endc
 .end

@@ -10,14 +10,10 @@ xcf0c vddf vss cap_cmim w=36.5u l=36.5u
 xcf0d vddf vss cap_cmim w=36.5u l=36.5u
 xcf0e vddf vss cap_cmim w=36.5u l=36.5u
 
-* direct decoupling, 8 pF
-xcda vdd vss cap_cmim w=36.5u l=36.5u
-xcdb vdd vss cap_cmim w=36.5u l=36.5u
-xcdc vdd vss cap_cmim w=36.5u l=36.5u
-xcdd vdd vss cap_cmim w=36.5u l=36.5u
-
-* damped decoupling, 12 pF behind 7 ohm
-* the package's 1 nH against 20 pF has a characteristic impedance near 7 ohm
+* decoupling, 20 pF behind 7 ohm
+* The package's 1.5 nH of vdd and vss against 20 pF has a characteristic impedance near 8 ohm. With
+* 8 pF of it undamped, the resonance near 0.7 GHz carried twice the output stage's supply current
+* through the vss bond, which a coupled vssrf bond brought back under q1.
 xrdamp vdd damp vss rsil w=4u l=2.8u
 xcdampa damp vss cap_cmim w=36.5u l=36.5u
 xcdampb damp vss cap_cmim w=36.5u l=36.5u
@@ -25,4 +21,8 @@ xcdampc damp vss cap_cmim w=36.5u l=36.5u
 xcdampd damp vss cap_cmim w=36.5u l=36.5u
 xcdampe damp vss cap_cmim w=36.5u l=36.5u
 xcdampf damp vss cap_cmim w=36.5u l=36.5u
+xcdampg damp vss cap_cmim w=36.5u l=36.5u
+xcdamph damp vss cap_cmim w=36.5u l=36.5u
+xcdampi damp vss cap_cmim w=36.5u l=36.5u
+xcdampj damp vss cap_cmim w=36.5u l=36.5u
 .ends hohband_decap

@@ -2,7 +2,10 @@
 .subckt hohband_output in collector rfout ib vdd vss
 
 * input coupling
-xcc2 in base cap_cmim w=57.7u l=57.7u $ 5 pf, 10 ohm at 3.1 ghz against a 33 ohm input, bottom plate on the base
+* 1 pF, a high-pass near 1.5 GHz with the input of q3, so the output stage draws little supply
+* current below the band, where the package resonates; its input is high enough in the band that
+* 5 pF gained under 0.1 dB
+xcc2 in base cap_cmim w=25.8u l=25.8u $ bottom plate on the base
 
 * output transistor, 16 emitters in four instances
 xq3a collector base e3a vss npn13G2 Nx=4

@@ -83,6 +83,71 @@ Wiring of the drawn core
 
    About 15 fF of the emitter node is to the base of Q1, which is grounded by Cb1, and 8 fF is the fringe of Cin's top plate. The core is 300 x 300 um (90,000 um2), of which the cap_cmim plates take 39,400 um2 (44%).
 
+Resistance of the input stage's wiring
+   The sign-off extracts capacitance only. The core extracted with resistance as well gave Ic1 of 0.823 mA at tt against 0.739 mA, and a noise figure 0.5 dB higher at slow_hot, because the emitter and base paths of Qr1 carry resistance that their copies on the side of Q1 do not, and the rails of the Q1 array add to rb and re. ``make wiring-budget``, run by ``make test``, measures the drawn wiring of the input stage on build/gds/hohband_core.gds and holds it to the budget below.
+
+   Q1 is every npn13G2 with its emitter on the emit pin and its base apart from its collector, which leaves out the clamps. Qr1 has its collector on the far end of Rb1. Cb1, Rb1, Rbr1, Rer1 and Rdeg are found by the nets their terminals share with these, and the pins by their labels. Each figure is the resistance of the drawn metal and vias between two terminals or groups of terminals, solved by finite volumes with the PDK's typical sheet and via resistances. Device terminals and pins are equipotential. The Q1 side of the emitter balance counts the emitters to the emit pin, the ret pin to Rdeg and Rdeg to the vssrf pin, since LE lies outside the core between emit and ret. A device, pin or net that is not found fails the target, as does a count of Q1 or Qr1 other than 16.
+
+   The drawn figures below are those of ``make wiring-budget`` on the core as drawn by the layout script of the same commit as this note.
+
+   ==========================================================  ===============  ======================================
+   figure                                                      budget (ohm)     drawn (ohm)
+   ==========================================================  ===============  ======================================
+   each Q1 emitter to the emit pin                             4 or less        1.40 to 1.66
+   the 16 Q1 emitters in parallel to the emit pin              0.5 or less      0.47
+   each Q1 base to the top plate of Cb1                        8 or less        1.07 to 2.53
+   the 16 Q1 bases in parallel to the top plate of Cb1         1 or less        0.93
+   Q1 side less Qr1 side of the emitter return                 1 or less        0.67 (2.03 against 2.70)
+   Q1 bases to Rb1 less Qr1 bases to Rbr1, each in parallel    200 or less      0.04 (1.64 against 1.60)
+   ==========================================================  ===============  ======================================
+
+   The Q1 side of the emitter return is the 16 emitters in parallel to the emit pin (0.47 ohm), the ret pin to Rdeg (1.05 ohm) and Rdeg to the vssrf pin (0.51 ohm). The Qr1 side is the 16 reference emitters in parallel to Rer1 (1.77 ohm) and Rer1 to the vss pin (0.93 ohm).
+
+   The first drawing of the new input stage had the emitters at 1.47 ohm in parallel and up to 5.20 ohm each, the bases at 1.09 ohm in parallel, and 1.2 ohm of imbalance, because the Metal3 rails of the Q1 array were about 2.8 ohm from end to end and fed Cin from one end through a 3 um Metal4 column. Each Q1 emitter rail is now stacked from Metal3 to Metal5 and up to TopMetal1 over 10 um at each end, the right ends join a TopMetal1 strap back to Cin's top plate above the array, each reference emitter rail is strapped on Metal3 and Metal4 into the remit column, the base bus carries Metal3 as well, and Rer1's top contact has Via1 across its whole width. The budget is held with typical figures. The PDK's extraction rules for Magic give Via1 to Via4 20 ohm per cut in the high-resistance corner, where the figures rise by 1.5 to 2 times.
+
+Capacitance of the straps
+   The straps load the emitter node, which the sign-off's extraction sees while it leaves out the resistance they remove. The emitter node carried 67.0 fF of extracted wiring before the straps and the noise figure at slow_hot was 5.20 dB (``signoff run signoff/hohband.toml``). A first strapping with TopMetal1 along the whole of both Q1 rails and Metal3 on the base rails, 0.32 um from the emitter rails, took it to 94.5 fF, 32.4 fF of it to the base, and the noise figure to 5.27 dB. Without the base straps (the base bus alone carries Metal3, 0.93 ohm in parallel), with TopMetal1 only at the rail ends, and with VSSRF's Metal5 moved off the clamps' emitter column, the node carries 84.0 fF and the noise figure is 5.26 dB (``signoff sim signoff/hohband.toml noise --corner slow_hot``). Retuning LE for the added capacitance did not recover it (next section).
+
+The chip around the block
+-------------------------
+
+The notes in this section come from ``signoff sim signoff/hohband.toml BENCH --corner CORNER --schematic --samples 0`` with the benches in the packaged fixture (VDD through 1 nH and 0.5 ohm, VSS through 0.5 nH and 0.1 ohm, VSSRF through 0.3 nH and 0.1 ohm), each variant applied to the cells for its run, unless a note says otherwise.
+
+Ground bonds coupled by 0.3
+   With the input stage on its own ground, K stayed at 6.0 or more at every corner, but with the two ground bonds coupled by 0.3 it fell to 0.54 at fast_cold and 0.97 at slow_cold, with S11 of +0.59 dB at 0.72 GHz. An AC run at fast_cold showed the VSS bond carrying 30 times the input current at 0.7 GHz, as much as the package of VDD. The output stage draws its signal current from VDD through LC, the package of VDD and VSS resonates with the decoupling there, and the mutual inductance of 0.12 nH puts that current under the base of Q1. With an ideal VDD the fault stayed (K of 0.62), with an ideal VSS bond it went (K of 22). The 8 pF of undamped decoupling were moved behind the damping rsil with the rest (K of 0.72), and Cc2 fell from 5 to 1 pF, which cuts the drive of the output stage below the band while moving S21 in the band by less than 0.1 dB (K of 0.88 with 1.5 pF alone, 1.96 with 1 pF and the damping). The return of LE through Rdeg and Cdeg (next note) raised it to 2.6.
+
+Bias against the DC resistance of LE
+   The coil model now has 0.4 ohm of DC resistance per nH, 2 ohm for LE, apart from the RF loss that sets its Q. With Rer1 cut to 2 ohm to copy it, the area spread of the HBTs lost the 10 mV of degeneration that the old model's 14.45 ohm had given, and sigma over mean of Ic1 over 30 samples at tt rose from 1.9% to 2.9%. LE now returns to VSSRF through Rdeg, 28 ohm of rsil bypassed by 5 pF, and Rer1 is 30 ohm, so both sides drop about 20 mV, Rdeg tracks Rer1 over the resistor corners, and LE's own resistance is a small part of either. A spread estimated from 30 samples is itself uncertain by about 13%, so the designs were compared over 100 samples at tt: 2.55% for the circuit before the change and 2.33% with Rdeg (``--samples 100``). Ic1 is 0.761 and 0.729 mA at tt with LE at 0.5 and 2 times (coil bench), and the noise figure at slow_hot rose by 0.03 dB from Rdeg's own noise.
+
+Bond resonance above 17 GHz
+   With the emitter clamps and a base clamp in place, K fell to -12.4 at tt, -14.1 at slow_hot and -8.2 at fast_cold near 20 GHz, with S11 up to +11.5 dB at slow_cold, and in a transient from the operating point a small kick behind a 50 ohm source with 0.5 pF on the pad left a 19.2 GHz oscillation at tt. In a copy of the sparam bench swept to 40 GHz, K without the clamps was still -16 to -18 between 20 and 40 GHz. The two ground bonds and the capacitance between the two grounds on chip (Cb1's bottom plate, the clamps, the windings of LE) form a resonant loop above 17 GHz, and the 0.3 nH of it under the base of Q1 gives the common-base stage a negative input resistance there. A base damper of 5 ohm and 1 pF to VSS restored K but took S11 to -6.3 dB at fast_cold, and a series RC between the grounds did the same. A plain resistor between VSSRF and VSS damps the loop: in the same sweep 5 ohm gave K of 2.9 up to 40 GHz but cost 1 dB of S11, 20 ohm gave 10, and 100 ohm gave 25 or more up to 40 GHz in the packaged fixture and 2.7 or more with the bonds coupled, with S11 within 0.2 dB and the noise figure within 0.01 dB of the circuit without it. The tie is 100 ohm.
+
+Leakage of the base clamp
+   A clamp of npn13G2 junctions from VDDF to the base of Q1 kept the base from being pulled down by a falling edge, but at fast_hot its junction sits 0.53 V forward and fed 2.0 uA into a base that draws 0.78 uA, so Ic1 rose to 0.826 mA against 0.803 mA (bias_q1 and dc_short_antenna_bias). The clamp was removed, and the rising-edge clamp of the emitter grew from 8 to 16 emitters, which holds the reverse emitter-base voltage of Q1 at 0.90 V or less in the edge bench at the five corners.
+
+Collector of Q1 on a falling edge
+   The edge bench's row edge_n1 asks n1 to stay at -0.5 V or above during 4 V edges with 200 ps edges from 5 ohm at the pad. On a falling edge the base of Q1 sits at about 0.77 V, so Q1's emitter-base junction conducts before any junction from VSSRF can, Q1 saturates, and n1 follows the emitter down until the collector-substrate junction clamps it. Each attempt is listed with the lowest n1 at tt, slow_hot and fast_cold.
+
+   #. Emitter clamps of 4 + 4 and then 8 + 4 emitters: -1.02 to -1.06 V.
+   #. The base clamp from VDDF (see above), and Cb1 of 10 pF in place of 5 pF: -0.97 to -1.04 V.
+   #. A clamp from VDDF to n1 of 4 emitters: -0.65 to -0.75 V, for 0.04 dB of noise figure at slow_hot; of 8 emitters: -0.55 to -0.69 V, for 0.08 dB.
+
+   None meets the row, and each emitter on n1 costs noise figure, so the circuit has none. With the clamps as built, edges of 1 V keep n1 at -0.47 V or above at the three corners, 1.5 V gives -0.65 V and 2 V gives -0.79 V. The datasheet states the pad clamp that the core needs, and the row stays on the pending list.
+
+Edges on the drawn core
+   On the extracted core, the edge bench gives a peak reverse emitter-base voltage of Q1 of 0.68 V at tt, 0.90 V at slow_hot, 0.46 V at fast_cold, 0.82 V at slow_cold and 0.55 V at fast_hot, each after the negative step, and n1 falls to -1.14, -1.16, -1.12, -1.21 and -1.04 V (``signoff sim signoff/hohband.toml edge --corner tt,slow_hot,fast_cold,slow_cold,fast_hot --samples 0``). The rows take tt, slow_hot and fast_cold.
+
+Noise figure in the chip
+   The row noise_figure_in_chip holds the noise figure at slow_hot in the packaged fixture at 5.2 dB, a margin below the specification's 5.5 dB. The drawn core with the package, the new coil model, Rdeg, the bleed and the clamps gave 5.20 dB before the straps of the wiring budget and 5.27 dB after the first strapping. Each attempt below is on the extracted core at slow_hot.
+
+   #. LE of 4.0, 4.3 and 4.6 nH in place of 5 nH, for the 27 fF that the first strapping added to the emitter node: 5.29, 5.26 and 5.26 dB. S11 at fast_cold stayed at -10.0 dB.
+   #. The base straps left out: 5.25 dB, with the Q1 bases at 0.93 ohm in parallel.
+   #. TopMetal1 only at the rail ends with a strap back to Cin above the array, and VSSRF's Metal5 moved off the clamps' emitter column: 5.26 dB, with every wiring budget held (see Capacitance of the straps).
+
+   None meets the row, and the straps that the wiring budget needs cost about 0.05 dB in a run that sees their capacitance and not the resistance they remove. The row stays on the pending list. ``make resistance`` records the noise figure on the core extracted with resistance as well.
+
+   With every coil at a Q of 8 in place of 10, the noise figure at slow_hot is 5.33 dB and at tt 3.94 dB (``signoff sim signoff/hohband.toml noise --corner slow_hot,tt --samples 0`` with q=8 as the coil model's default).
+
 Simulation
 ----------
 

@@ -438,9 +438,12 @@ def draw_bias(layout):
 
 DECAP_ROWS = [
     'damp damp damp damp damp',
-    'damp vdd vdd vdd vdd',
+    'damp damp damp damp damp',
     'vddf vddf vddf vddf vddf',
 ]
+
+# the resistor column holds a vdd pad beside the middle row, between rf0 and rdamp
+VDD_ROW = 1
 
 
 def draw_decap(layout):
@@ -488,12 +491,14 @@ def draw_decap(layout):
 
     # resistor column beside the array
     column = right + 4.0
-    row_bottom, row_top = {}, {}
+    row_bottom = {'vdd': bottom + VDD_ROW * pitch}
+    row_top = {'vdd': row_bottom['vdd'] + side}
     for net in plates:
         for box in plates[net]:
-            if abs(box[2] - right) < 1e-6:
+            if abs(box[2] - right) < 1e-6 and abs(box[1] - row_bottom['vdd']) > 1.0:
                 block.rect('TopMetal1', right - 1.0, box[1] + 1.0, column + 5.5, box[3] - 1.0)
                 row_bottom[net], row_top[net] = box[1], box[3]
+    block.rect('TopMetal1', column - 2.0, row_bottom['vdd'] + 1.0, column + 5.5, row_top['vdd'] - 1.0)
 
     # rf0 from vdd down to vddf
     length = size(parts['xrf0']['params']['l'])
@@ -572,7 +577,11 @@ def draw_output(layout):
     cc2 = capacitor(block, parts['xcc2'], 4.5, 59.0)
     block.port('in', 'TopMetal1', 0.0, 62.0, cc2[0] + 1.0, 72.0)
     block.rect('Metal5', cc2[0] - 0.6, cc2[1] - 0.6, 63.5, cc2[3] + 0.6)
-    block.stack('Metal1', 'Metal5', 61.5, rb3 + length + 0.13, 63.5, cc2[3] + 0.6)
+
+    # cfb, cout and the output ports sit above the q3 column and its top tie
+    shelf = 116.7
+    block.stack('Metal1', 'Metal5', 61.5, rb3 + length + 0.13, 63.5, shelf + 0.6)
+    block.rect('Metal5', 42.2, shelf - 1.0, 63.5, shelf + 0.6)
 
     # q3 column, each instance with its own emitter resistor
     q3 = [name for name in sorted(parts) if name.startswith('xq3')]
@@ -597,37 +606,37 @@ def draw_output(layout):
         block.rect('Metal1', 64.0, y + 0.2, block.width - RING, y + 0.8)
 
     # feedback capacitor cfb, top plate on the base
-    cfb = capacitor(block, parts['xcfb'], 4.5, cc2[3] + 4.8)
+    cfb = capacitor(block, parts['xcfb'], 4.5, shelf + 4.8)
     block.rect('Metal5', cfb[0] - 0.6, cfb[1] - 0.6, cfb[2] + 0.6, cfb[3] + 0.6)
-    block.stack('Metal5', 'TopMetal1', 42.2, cc2[3] + 1.7, 45.3, cfb[1] + 2.5)
-    block.rect('TopMetal1', cfb[2] - 1.0, cc2[3] + 1.7, 44.8, cfb[1] + 2.5)
-    block.rect('Metal5', 42.2, cc2[3], 45.3, cfb[1] + 2.5)
+    block.stack('Metal5', 'TopMetal1', 42.2, shelf + 1.7, 45.3, cfb[1] + 2.5)
+    block.rect('TopMetal1', cfb[2] - 1.0, shelf + 1.7, 44.8, cfb[1] + 2.5)
+    block.rect('Metal5', 42.2, shelf, 45.3, cfb[1] + 2.5)
 
     # output capacitor cout, bottom plate on rfout
-    cout = capacitor(block, parts['xcout'], 46.5, cc2[3] + 11.3)
+    cout = capacitor(block, parts['xcout'], 46.5, shelf + 11.3)
     block.rect('Metal5', cout[0] - 0.6, cout[1] - 0.6, block.width, cout[3] + 0.6)
 
     # collector bus up to the top plate of cout
-    block.rect('Metal3', collector[0], first + 1.02, collector[1], cc2[3] + 3.0)
-    block.stack('Metal3', 'TopMetal1', collector[0], cc2[3] + 0.3, collector[1], cc2[3] + 3.0)
-    block.rect('TopMetal1', collector[0], cc2[3] + 0.3, collector[1], cout[1] + 1.0)
+    block.rect('Metal3', collector[0], first + 1.02, collector[1], shelf + 3.0)
+    block.stack('Metal3', 'TopMetal1', collector[0], shelf + 0.3, collector[1], shelf + 3.0)
+    block.rect('TopMetal1', collector[0], shelf + 0.3, collector[1], cout[1] + 1.0)
 
     # rfb from the collector to the bottom plate of cfb
     length = size(parts['xrfb']['params']['l'])
-    rfb = cc2[3] + 4.0
+    rfb = shelf + 4.0
     block.device('rppd', dimensions(parts['xrfb']), 48.0, rfb)
-    block.stack('Metal1', 'Metal3', 48.0, cc2[3] + 1.3, 52.0, rfb - 0.13)
-    block.rect('Metal3', 52.0, cc2[3] + 1.3, collector[0], cc2[3] + 3.0)
+    block.stack('Metal1', 'Metal3', 48.0, shelf + 1.3, 52.0, rfb - 0.13)
+    block.rect('Metal3', 52.0, shelf + 1.3, collector[0], shelf + 3.0)
     block.stack('Metal1', 'Metal5', 48.0, rfb + length + 0.13, 52.0, rfb + length + 3.7)
     block.rect('Metal5', cfb[2], rfb + length + 1.8, 52.0, rfb + length + 3.7)
 
     # collector and rfout up to topmetal2 at the right edge
     block.vias(VIAS[5], 60.0, cout[1] + 12.0, cout[2] - 1.0, cout[1] + 32.0)
     block.port('collector', 'TopMetal2', 60.0, cout[1] + 12.0, block.width, cout[1] + 32.0)
-    block.rect('Metal5', 76.0, cc2[3] + 1.3, block.width, cout[1])
-    block.stack('Metal5', 'TopMetal1', 76.0, cc2[3] + 1.3, block.width, cout[1] - 3.5)
-    block.port('rfout', 'TopMetal2', 76.0, cc2[3] + 1.3, block.width, cout[1] - 3.5)
-    block.vias(VIAS[5], 76.0, cc2[3] + 1.3, block.width, cout[1] - 3.5)
+    block.rect('Metal5', 76.0, shelf + 1.3, block.width, cout[1])
+    block.stack('Metal5', 'TopMetal1', 76.0, shelf + 1.3, block.width, cout[1] - 3.5)
+    block.port('rfout', 'TopMetal2', 76.0, shelf + 1.3, block.width, cout[1] - 3.5)
+    block.vias(VIAS[5], 76.0, shelf + 1.3, block.width, cout[1] - 3.5)
 
     # vdd has no device here, its port only carries the supply across the edge
     block.port('vdd', 'TopMetal2', 0.0, 162.0, 10.0, 168.0)
@@ -698,7 +707,7 @@ def named(parts, prefix):
 
 def draw_input(layout):
     parts = devices('hohband_input')
-    block = Block(layout, 'hohband_input', 128.0, 100.0)
+    block = Block(layout, 'hohband_input', 128.0, 164.0)
     block.ring()
 
     # 8 x 4 array, the references in the outer rows and q1 in the two middle rows
@@ -715,7 +724,10 @@ def draw_input(layout):
     rb1 = 25.0 + size(parts['xrb1']['params']['l']) + 0.13
     for y in rows[1:3]:
         emitter_stacks(block, y, columns, 51.4, last_edge)
-        block.stack('Metal3', 'Metal4', 51.4, y - 0.785, 54.4, y + 0.77)
+        block.stack('Metal3', 'Metal5', 51.4, y - 0.785, last_edge, y + 0.77)
+        for x1, x2 in ((51.4, 61.4), (last_edge - 10.0, last_edge)):
+            block.stack('Metal5', 'TopMetal1', x1, y - 0.785, x2, y + 0.77)
+            block.rect('TopMetal1', x1, y - 0.9, x2, y + 0.9)
         collector_rail(block, y, first_edge, bus + 1.0)
         collector_tap(block, y, bus, bus + 1.0)
     base_rail(block, rows[1], left - 3.35, bus + 5.6, lower=rb1)
@@ -732,13 +744,19 @@ def draw_input(layout):
         block.stack('Metal1', 'Metal3', 22.0, y + 1.01, 24.0, y + 1.5)
         block.stack('Metal1', 'Metal3', rbase, y - 2.6, rbase + 1.0, y - 1.02)
         block.vias(VIAS[1], remit, y - 0.785, remit + 2.0, y + 0.77)
+        for x in columns:
+            block.stack('Metal2', 'Metal3', x - 0.925, y - 0.785, x + 0.925, y + 0.77)
+        block.rect('Metal3', rbase + 2.0, y - 0.785, last_edge, y + 0.77)
+        block.rect('Metal4', remit, y - 0.785, last_edge, y + 0.77)
+        block.vias(VIAS[2], rbase + 2.0, y - 0.785, last_edge, y + 0.77)
+        block.vias(VIAS[2], remit, y - 0.785, remit + 2.0, y + 0.77)
     block.rect('Metal3', rbase, rows[0] - 2.6, rbase + 1.0, rows[3] - 1.02)
     block.rect('Metal3', remit, rows[0] - 0.785, remit + 2.0, rows[3] + 0.77)
 
-    # emitter bus on metal4 up to the top plate of cin, over the upper reference row
-    block.rect('Metal4', 51.4, rows[1] - 0.785, 54.4, 35.0)
-    block.stack('Metal4', 'TopMetal1', 51.4, 31.0, 54.4, 35.0)
-    block.rect('TopMetal1', 51.4, 31.0, 54.4, 40.0)
+    # emitter rails strapped on topmetal1 at both ends, up to the top plate of cin
+    block.rect('TopMetal1', 51.4, rows[1] - 0.9, 54.4, 40.0)
+    block.rect('TopMetal1', last_edge - 3.0, rows[1] - 0.9, last_edge, 35.3)
+    block.rect('TopMetal1', 51.4, 33.0, last_edge, 35.3)
 
     # collector bus, out leaves on topmetal1 toward the gain stage
     block.rect('Metal3', bus, 6.5, bus + 1.0, rows[2] + 1.6)
@@ -749,6 +767,8 @@ def draw_input(layout):
     lift = rows[3] + 4.0
     block.rect('Metal1', bus + 3.6, rows[1] - 2.6, bus + 5.6, lift)
     block.rect('Metal2', bus + 3.6, rows[1] - 2.6, bus + 5.6, lift)
+    block.rect('Metal3', bus + 3.6, rows[1] - 2.6, bus + 5.6, lift)
+    block.vias(VIAS[1], bus + 3.6, rows[1] - 1.0, bus + 5.6, rows[2] - 2.7)
     block.stack('Metal1', 'TopMetal1', bus + 3.6, lift - 4.5, bus + 7.1, lift)
     block.rect('TopMetal1', bus + 3.6, lift - 4.5, bus + 7.1, 38.5)
 
@@ -769,10 +789,64 @@ def draw_input(layout):
     block.vias(VIAS[5], cin[0] + 0.55, 62.0, 9.0, 70.0)
     block.port('emit', 'TopMetal2', 0.0, 62.0, 9.0, 70.0)
 
-    # cb1 from the base to vss, its bottom plate tied to the right ring
+    # cb1 from the base to vssrf, cdeg above it
+    # Their bottom plates reach left over the clamps to the vssrf pin on a ring of metal5, kept
+    # under the 30 um at which metal5 needs slits.
     cb1 = capacitor(block, parts['xcb1'], 66.8, 37.0)
-    block.rect('Metal5', cb1[0] - 0.6, cb1[1] - 0.6, block.width - 0.6, cb1[3] + 0.6)
-    block.stack('Metal3', 'Metal5', block.width - RING + 0.1, cb1[1] - 0.6, block.width - 0.6, cb1[3] + 0.6, inset=0.15)
+    cdeg = capacitor(block, parts['xcdeg'], 68.8, 101.0)
+    block.rect('Metal5', cb1[0] - 0.6, cb1[1] - 0.6, block.width - 0.6, cdeg[3] + 0.6)
+    block.rect('Metal5', 8.0, 101.5, cdeg[0], 108.0)
+    block.rect('Metal5', 8.0, 101.5, 22.0, 140.0)
+    block.rect('Metal5', 8.0, 134.0, cdeg[0], 140.0)
+    block.stack('Metal5', 'TopMetal2', 8.0, 118.0, 17.0, 128.0)
+    block.port('vssrf', 'TopMetal2', 0.0, 118.0, 17.0, 128.0)
+    block.port('base', 'TopMetal1', bus + 3.6, lift - 4.5, bus + 7.1, 38.5)
+
+    # emitter clamps in a column at the left ring, the emit side on a metal3 column to their left
+    # and vssrf on one to their right
+    x0, first = 7.0, 104.0
+    clamps = [parts[name] for name in ('xcln1', 'xclp1', 'xclp2', 'xclp3', 'xclp4')]
+    ys = [first + index * HBT_PITCH[1] for index in range(len(clamps))]
+    for device, y in zip(clamps, ys):
+        block.device('npn13G2', {'Nx': int(device['params']['Nx'])}, x0, y)
+        if device['nodes'][0] == 'emit':
+            block.rect('Metal1', x0 - 2.2, y - 1.26, x0 - 0.9, y + 1.46)
+            block.rect('Metal2', x0 - 2.2, y - 1.26, x0 - 1.2, y + 1.46)
+            block.vias(VIAS[0], x0 - 2.2, y - 1.26, x0 - 1.2, y + 1.46)
+            block.vias(VIAS[1], x0 - 2.2, y - 1.26, x0 - 1.2, y + 1.46)
+            block.rect('Metal2', x0 - 0.925, y - 0.785, x0 + 9.0, y + 0.77)
+            block.vias(VIAS[1], x0 + 6.8, y - 0.785, x0 + 9.0, y + 0.77)
+        else:
+            block.rect('Metal1', x0 + 6.4, y - 1.26, x0 + 7.8, y + 1.46)
+            block.rect('Metal2', x0 + 6.8, y - 1.26, x0 + 7.8, y + 1.46)
+            block.vias(VIAS[0], x0 + 6.8, y - 1.26, x0 + 7.8, y + 1.46)
+            block.vias(VIAS[1], x0 + 6.8, y - 1.26, x0 + 7.8, y + 1.46)
+            block.rect('Metal2', x0 - 3.2, y - 0.785, x0 + 6.475, y + 0.77)
+            block.vias(VIAS[1], x0 - 3.2, y - 0.785, x0 - 1.0, y + 0.77)
+    block.rect('Metal3', x0 - 3.2, 98.0, x0 - 1.0, ys[-1] + 1.46)
+    block.stack('Metal3', 'TopMetal1', x0 - 3.2, 98.0, x0 + 1.0, 100.5)
+    block.rect('TopMetal1', cin[0], cin[3] - 1.0, x0 + 1.0, 100.5)
+    block.stack('Metal3', 'Metal5', x0 + 6.8, ys[0] - 1.26, x0 + 9.0, ys[-1] + 1.46)
+
+    # rbleed from a tab of the rfin plate to the sheet
+    block.rect('Metal5', 22.0, cin[3], 26.0, 100.5)
+    block.stack('Metal1', 'Metal5', 22.0, 97.8, 26.0, 100.5)
+    length = resistor(block, parts['xrbleed'], 27.5, 100.0, rotation=3)
+    block.rect('Metal1', 26.0, 99.52, 27.5 - 0.13, 99.98)
+    block.rect('Metal1', 27.5 + length + 0.13, 99.52, 50.5, 99.98)
+    block.stack('Metal1', 'Metal5', 47.8, 99.2, 50.5, 102.5)
+
+    # rdeg from the sheet to ret, which leaves on topmetal2 over cdeg's top plate
+    length = resistor(block, parts['xrdeg'], 22.0, 147.0, rotation=3)
+    block.stack('Metal1', 'Metal5', 18.0, 138.0, 22.0 - 0.07, 147.0)
+    block.stack('Metal1', 'TopMetal2', 22.0 + length + 0.07, 143.0, 22.0 + length + 4.0, 147.0)
+    block.vias(VIAS[5], cdeg[0] + 1.2, 146.0, cdeg[0] + 11.2, 158.0)
+    block.port('ret', 'TopMetal2', 0.0, 146.0, cdeg[0] + 11.2, 158.0)
+
+    # rtie from the sheet up to the top ring
+    length = resistor(block, parts['xrtie'], 50.0, 146.0)
+    block.stack('Metal1', 'Metal5', 49.5, 138.5, 51.5, 146.0 - 0.07)
+    block.rect('Metal1', 50.0, 146.0 + length + 0.07, 51.0, block.height - RING)
 
     # ib bus left of the array, with the port on the bottom edge
     block.rect('Metal3', 22.0, 2.75, 24.0, rows[3] + 1.5)
@@ -789,10 +863,12 @@ def draw_input(layout):
     start = 3.0
     length = resistor(block, parts['xrer1'], remit, start)
     top = start + length + 0.07
-    block.rect('Metal1', remit, RING, remit + 2.0, start - 0.07)
-    block.rect('Metal1', remit, top, remit + 2.0, top + 0.43)
-    block.vias(VIAS[0], remit, top, remit + 2.0, top + 0.43)
-    block.rect('Metal2', remit, top, remit + 2.0, rows[0] + 0.77)
+    block.rect('Metal1', remit, RING, remit + 4.0, start - 0.07)
+    block.rect('Metal1', remit, top, remit + 4.0, top + 0.43)
+    block.rect('Metal2', remit, top, remit + 4.0, top + 0.43)
+    block.vias(VIAS[0], remit, top, remit + 4.0, top + 0.43)
+    block.rect('Metal2', remit, rows[0] - 0.785, remit + 2.0, top + 0.43)
+    block.vias(VIAS[1], remit, rows[0] + 1.2, remit + 2.0, top + 0.43)
 
     # r1 from vddf down to peak
     length = resistor(block, parts['xr1'], 119.0, 16.0)
@@ -930,7 +1006,7 @@ FLOORPLAN = {
     'hohband_input': (0.0, 72.0),
     'hohband_gain': (128.0, 72.0),
     'hohband_output': (210.0, 72.0),
-    'hohband_decap': (0.0, 172.0),
+    'hohband_decap': (0.0, 236.0),
 }
 
 
@@ -942,7 +1018,7 @@ def new_layout():
 
 
 def draw_core(layout):
-    core = Block(layout, 'hohband_core', 300.0, 300.0)
+    core = Block(layout, 'hohband_core', 300.0, 364.0)
     blocks = {
         'hohband_bias': draw_bias(layout),
         'hohband_decap': draw_decap(layout),
@@ -979,8 +1055,8 @@ def draw_core(layout):
     metal, box = moved('hohband_output', 'collector')
     core.label('c3', metal, (box[2] - 2.0, box[1], box[2], box[3]))
 
-    # input side: rfin and emit at the left edge
-    for pin, port in (('rfin', 'rfin'), ('emit', 'emit')):
+    # input side at the left edge
+    for pin, port in (('rfin', 'rfin'), ('emit', 'emit'), ('ret', 'ret'), ('vssrf', 'vssrf')):
         metal, box = moved('hohband_input', port)
         core.label(pin, metal, (box[0], box[1], box[0] + 2.0, box[3]))
 

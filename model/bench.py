@@ -36,15 +36,23 @@ CURRENTS = ["l.{}.xl1.lcoil", "l.{}.xlp.lcoil", "l.{}.xlc.lcoil"]
 VECTORS = ["s_1_1", "s_1_2", "s_2_1", "s_2_2", "cy_1_1", "cy_1_2", "cy_2_1", "cy_2_2"]
 
 PINS = """vsup sup 0 {vdd}
-iref 0 ibias {iref}
-vtrim2 trimsrc2 0 {vdd*floor(trim/4)}
-vtrim1 trimsrc1 0 {vdd*(floor(trim/2)-2*floor(trim/4))}
-vtrim0 trimsrc0 0 {vdd*(trim-2*floor(trim/2))}
+iref vss ibias {iref}
+vtrim2 trimsrc2 vss {vdd*floor(trim/4)}
+vtrim1 trimsrc1 vss {vdd*(floor(trim/2)-2*floor(trim/4))}
+vtrim0 trimsrc0 vss {vdd*(trim-2*floor(trim/2))}
 """
+
+# the top level's pins, as the fixture connects them
+TOP = "rfin rfout vdd vss vssrf ibias trim2 trim1 trim0"
 
 
 class BenchError(Exception):
     pass
+
+
+def reference(node):
+    """rfin faces the antenna on the board's ground, and every other port is taken against vss."""
+    return "0" if node == "rfin" else "vss"
 
 
 def subckt(text, name):
@@ -109,14 +117,16 @@ def deck(title, dut, ports, rest, corner_dir):
         dut,
     ]
     for number, node in enumerate(ports, start=1):
+        terminal = node
         if node in BIASED:
             # the port meets a collector through a dc block, so the bias stays as in the amplifier;
             # 100 nF is 0.02 ohm at 0.1 GHz, and a farad made the sweep jump by 0.1 dB in places
             lines.append(f"cblock{number} {node} port{number} 100n")
-            node = f"port{number}"
-        lines.append(f"vport{number} {node} 0 dc 0 ac {1 if number == 1 else 0} portnum {number} z0=50")
+            terminal = f"port{number}"
+        lines.append(f"vport{number} {terminal} {reference(node)} dc 0 ac {1 if number == 1 else 0} "
+                     f"portnum {number} z0=50")
     for node in rest:
-        lines.append(f"rrest_{node} {node} 0 50 noisy=0")
+        lines.append(f"rrest_{node} {node} {reference(node)} 50 noisy=0")
     return lines
 
 
@@ -140,16 +150,16 @@ def control(instance, name, sweep):
 
 def stage_deck(stage, corner_dir, sweep=SWEEP):
     first, second, rest = STAGES[stage]
-    dut = " ".join(["xdut rfin rfout vdd 0 ibias trim2 trim1 trim0", *CUT_PORTS, "hohband_cut"])
+    dut = " ".join(["xdut", TOP, *CUT_PORTS, "hohband_cut"])
     lines = deck(f"hohband model, {stage} stage alone", dut, [first, second], rest, corner_dir)
     return "\n".join(lines + control("xdut", stage, sweep)) + "\n"
 
 
 def amplifier_deck(corner_dir, sweep=SWEEP):
     dut = "\n".join([
-        "xdut rfin rfout vdd 0 ibias trim2 trim1 trim0 hohband",
-        f"cpad rfin 0 {PAD_F}",
-        f"cmixer rfout 0 {MIXER_F}",
+        f"xdut {TOP} hohband",
+        f"cpad rfin vssrf {PAD_F}",
+        f"cmixer rfout vss {MIXER_F}",
     ])
     lines = deck("hohband model, whole amplifier", dut, ["rfin", "rfout"], [], corner_dir)
     return "\n".join(lines + control("xdut", "amplifier", sweep)) + "\n"

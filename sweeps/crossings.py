@@ -72,18 +72,53 @@ def read_run(runs, corner, bench):
     return int(status), values
 
 
+def read_statistic(runs, corner, bench, row):
+    """The statistic of a row over the mismatch samples that one run drew at a crossing."""
+    status_file = runs / f"{corner}.{bench}.mismatch.status"
+    values_file = runs / corner / f"{bench}_mismatch" / "spec" / "values.csv"
+    if not status_file.exists():
+        raise CrossingError(f"{bench} with mismatch at {corner} was not run")
+    status = status_file.read_text().strip()
+    if status not in ("0", "1"):
+        raise CrossingError(f"{bench} with mismatch at {corner} failed (exit {status}), "
+                            f"see {runs}/{corner}.{bench}.mismatch.log")
+    if not values_file.exists():
+        raise CrossingError(f"{bench} with mismatch at {corner} wrote no {values_file}")
+    with open(values_file, newline="") as handle:
+        found = [line for line in csv.DictReader(handle)
+                 if line["row"] == row["name"] and line["where"].startswith(corner + ", ")]
+    if not found:
+        raise CrossingError(f"{row['name']} has no statistic at {corner}")
+
+    # a 3sigma statistic comes as mean - 3 sigma and mean + 3 sigma, and the limit holds the far one
+    values = []
+    for line in found:
+        try:
+            value = float(line["value"])
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
+            raise CrossingError(f"{values_file}: {row['name']} has no number ({line['value']!r})")
+        values.append(value)
+    value = max(values) if "max" in row else min(values)
+    return int(status), value, found[0]["where"], found[0]["netlist"]
+
+
 def collect(config, runs):
     rows, benches = read_config(config)
     crossings = own_corners(config)
     if not crossings:
         raise CrossingError(f"{config} adds no corner")
+    names = {corner["name"] for corner in crossings}
 
     # rows that a crossing can show
-    shown, left_out = [], []
+    shown, left_out, drawn = [], [], []
     for row in rows:
         bench = row["figure"].split(".")[0]
-        if row.get("samples"):
-            left_out.append((row, "mismatch is drawn at the typical corner, and the crossings run no samples"))
+        if row.get("samples") and set(row.get("corners", [])) and set(row["corners"]) <= names:
+            drawn.append(row)
+        elif row.get("samples"):
+            left_out.append((row, "its mismatch samples are drawn at the sign-off corners, not at the crossings"))
         elif bench not in benches:
             left_out.append((row, f"its bench {bench} is not in the configuration yet"))
         else:
@@ -108,7 +143,18 @@ def collect(config, runs):
             if gating_miss != (status == 1):
                 raise CrossingError(f"{bench} at {corner['name']} exited {status}, "
                                     f"which disagrees with the rows' limits")
-    return shown, left_out, crossings, figures
+
+    # statistics over mismatch samples, one run for each crossing that a row names
+    statistics = []
+    for row in drawn:
+        bench = row["figure"].split(".")[0]
+        for corner in row["corners"]:
+            status, value, where, netlist = read_statistic(runs, corner, bench, row)
+            if (not is_met(row, value)) != (status == 1):
+                raise CrossingError(f"{bench} with mismatch at {corner} exited {status}, "
+                                    f"which disagrees with the limit of {row['name']}")
+            statistics.append((row, corner, value, where, netlist))
+    return shown, left_out, crossings, figures, statistics
 
 
 def binding_everywhere(row):
@@ -129,7 +175,7 @@ def figure_text(row, value):
     return text if is_met(row, value) else f"{text} missed"
 
 
-def render(shown, left_out, crossings, figures, source):
+def render(shown, left_out, crossings, figures, statistics, source):
     names = [corner["name"] for corner in crossings]
     lines = [
         "Crossings",
@@ -185,6 +231,14 @@ def render(shown, left_out, crossings, figures, source):
         lines += ["", "The rows below are stretch rows or rows that the specification holds at the typical corner "
                       "only. Their figures at the crossings are given for information.", ""]
         lines += [f"- {row['name']} ({limit_text(row)}): {', '.join(where)}." for row, where in others]
+
+    if statistics:
+        lines += ["", "Mismatch", "--------", "",
+                  "Rows over mismatch samples are run at the crossing that binds them with "
+                  "``signoff sim sweeps/crossings.toml BENCH --corner NAME --samples N``.", ""]
+        lines += simple_table(["row", "limit", "statistic", "figure", "netlist"],
+                              [[row["name"], limit_text(row), where, figure_text(row, value), netlist]
+                               for row, corner, value, where, netlist in statistics])
 
     if left_out:
         lines += ["", "Rows not run at the crossings", "-----------------------------", ""]

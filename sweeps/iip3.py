@@ -21,7 +21,7 @@ HIGHEST_DBM = -30.0
 LEAST_LEVELS = 5
 # the deck's levels are exact, so a level further off than this is a wrong source
 LEVEL_TOLERANCE_DB = 0.05
-COLUMNS = ["time", "v(rfout)", "v(src)", "v(mid)"]
+COLUMNS = ["time", "output", "v(src)", "v(mid)"]
 WINDOW = re.compile(r"tones(\d+)\.txt")
 HAND_WRITTEN = "Attempts to raise the intercept"
 

@@ -2,9 +2,10 @@
 
 Each test runs a bench deck as it is, with the fixture's amplifier replaced by a case from
 tests/cases whose answer follows from circuit theory, and compares the printed figures with
-that answer computed here. The grouping of the noise shares is also tested on its own, on a
-list of noise vectors written by hand.
+that answer, computed by tests/circuit.py for the same case inside the packaged fixture. The
+grouping of the noise shares is also tested on its own, on a list of noise vectors written by hand.
 """
+import itertools
 import math
 import os
 import re
@@ -15,22 +16,17 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+import circuit
+from circuit import Z0, db
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 MODELS = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
 OSDI = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
 
-Z0 = 50.0
-T0 = 290.0
-PAD_C = 100e-15
-MIXER_C = 150e-15
-PACKAGE_L = 1e-9
-PACKAGE_R = 0.5
 # the stand-ins in probes.sp draw 0.5, 0.8333 and 4.1667 mS times vdd through l1, lp and lc
-COIL_CONDUCTANCE = {"ic1_ma": 0.5e-3, "ic2_ma": 0.8333e-3, "ic3_ma": 4.1667e-3}
-STAND_IN_CONDUCTANCE = sum(COIL_CONDUCTANCE.values())
-STAND_IN_VDD = 1.2 / (1 + PACKAGE_R * STAND_IN_CONDUCTANCE)
+COIL_CURRENTS = {"ic1_ma": "l1.lcoil", "ic2_ma": "l2.lcoil", "ic3_ma": "l3.lcoil"}
 
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
 
@@ -85,96 +81,68 @@ def errors(log):
     return [line for line in log.splitlines() if "error" in line.lower()]
 
 
-# two-port algebra
-
-def shunt(admittance):
-    one, zero = np.ones_like(admittance), np.zeros_like(admittance)
-    return np.array([[one, zero], [admittance, one]])
-
-
-def series(impedance):
-    one, zero = np.ones_like(impedance), np.zeros_like(impedance)
-    return np.array([[one, impedance], [zero, one]])
-
-
-def cascade(*stages):
-    total = stages[0]
-    for stage in stages[1:]:
-        total = np.einsum("ij...,jk...->ik...", total, stage)
-    return total
-
-
-def s_parameters(abcd):
-    a, b, c, d = abcd[0, 0], abcd[0, 1], abcd[1, 0], abcd[1, 1]
-    delta = a + b / Z0 + c * Z0 + d
-    s11 = (a + b / Z0 - c * Z0 - d) / delta
-    s12 = 2 * (a * d - b * c) / delta
-    s21 = 2 / delta
-    s22 = (-a + b / Z0 - c * Z0 + d) / delta
-    return s11, s12, s21, s22
-
-
-def fixture_abcd(frequency, core):
-    omega = 2j * np.pi * frequency
-    return cascade(shunt(omega * PAD_C), core, shunt(omega * MIXER_C))
-
-
-def pad_core(frequency):
-    f = np.asarray(frequency, dtype=complex)
-    return cascade(shunt(f * 0 + 1 / 150.48), series(f * 0 + 37.352), shunt(f * 0 + 1 / 150.48))
-
-
-def highpass_core(frequency):
-    f = np.asarray(frequency, dtype=complex)
-    return series(1 / (2j * np.pi * f * 0.5e-12))
-
-
-def db(value):
-    return 20 * np.log10(np.abs(value))
-
-
 BAND = np.linspace(3.1e9, 6.1e9, 61)
 STABILITY = 0.1e9 * 10 ** (np.arange(0, 116) / 50)
 SUPPLY = 1e6 * 10 ** (np.arange(0, 41) / 20)
+PORTS = [("rfin", "0"), ("rfout", "vss")]
+# the benches' three settings of the grounds: packaged, ideal, and the two bonds coupled by 0.3
+GROUNDS = {"": {}, "_ideal_ground": {"ideal_ground": True}, "_coupled_ground": {"kbond": 0.3}}
+
+
+def s_parameters(case, frequency, **setting):
+    return circuit.s_parameters(circuit.bench("sparam", case, **setting), frequency, PORTS)
+
+
+def dc(name, case, temp=27):
+    return circuit.bench(name, case, temp).solve(0, *circuit.pins())
 
 
 # sparam
 
-@pytest.mark.parametrize("case, core", [("dut_pad", pad_core), ("dut_highpass", highpass_core)])
-def test_sparam_band_figures(bench, case, core):
+@pytest.mark.parametrize("case", ["dut_pad", "dut_highpass", "dut_feedback"])
+def test_sparam_band_figures(bench, case):
     figures, log = bench("sparam", case)
     assert not errors(log), errors(log)
-    s11, s12, s21, s22 = s_parameters(fixture_abcd(BAND, core(BAND)))
-    assert figures["s21_min_db"] == pytest.approx(db(s21).min(), abs=0.02)
-    assert figures["s21_ripple_db"] == pytest.approx(db(s21).max() - db(s21).min(), abs=0.02)
-    assert figures["s11_max_db"] == pytest.approx(db(s11).max(), abs=0.05)
-    assert figures["s22_max_db"] == pytest.approx(db(s22).max(), abs=0.05)
-    assert figures["s21_4g6_db"] == pytest.approx(db(s21[30]), abs=0.02)
-    assert figures["gain_n1_4g6_db"] == pytest.approx(db(s21[30]), abs=0.02)
-    assert figures["ideal_vdd_s21_delta_db"] < 0.01
+    s = s_parameters(case, BAND)
+    s11, s21, s22 = db(s[:, 0, 0]), db(s[:, 1, 0]), db(s[:, 1, 1])
+    assert figures["s21_min_db"] == pytest.approx(s21.min(), abs=1e-3)
+    assert figures["s21_ripple_db"] == pytest.approx(s21.max() - s21.min(), abs=1e-3)
+    assert figures["s11_max_db"] == pytest.approx(s11.max(), abs=1e-3)
+    assert figures["s22_max_db"] == pytest.approx(s22.max(), abs=1e-3)
+    assert figures["s21_4g6_db"] == pytest.approx(s21[30], abs=1e-3)
+    # n1, n2 and c3 are rfout in the stand-ins, so each stage gain is S21
+    for stage in ("n1", "n2", "c3"):
+        assert figures[f"gain_{stage}_4g6_db"] == pytest.approx(s21[30], abs=1e-3)
+    # the stand-ins' supply currents return through the vss bond, so even the package moves S21
+    ideal = db(s_parameters(case, BAND, ideal_supply=True)[:, 1, 0])
+    assert figures["ideal_vdd_s21_delta_db"] == pytest.approx(np.abs(ideal - s21).max(), abs=1e-3)
 
 
-@pytest.mark.parametrize("case, core", [("dut_pad", pad_core), ("dut_highpass", highpass_core)])
-def test_sparam_stability_figures(bench, case, core):
+@pytest.mark.parametrize("case", ["dut_pad", "dut_highpass", "dut_feedback"])
+@pytest.mark.parametrize("grounds", GROUNDS)
+def test_sparam_stability_figures(bench, case, grounds):
     figures, log = bench("sparam", case)
     assert not errors(log), errors(log)
-    s11, s12, s21, s22 = s_parameters(fixture_abcd(STABILITY, core(STABILITY)))
-    delta = s11 * s22 - s12 * s21
-    k = (1 - abs(s11) ** 2 - abs(s22) ** 2 + abs(delta) ** 2) / (2 * abs(s12 * s21))
-    b1 = 1 + abs(s11) ** 2 - abs(s22) ** 2 - abs(delta) ** 2
-    assert figures["k_min"] == pytest.approx(k.min(), rel=0.01)
-    assert figures["b1_min"] == pytest.approx(b1.min(), rel=0.01, abs=1e-4)
+    k, b1 = circuit.stability(s_parameters(case, STABILITY, **GROUNDS[grounds]))
+    assert figures[f"k_min{grounds}"] == pytest.approx(k.min(), rel=1e-4)
+    assert figures[f"b1_min{grounds}"] == pytest.approx(b1.min(), rel=1e-4, abs=1e-6)
 
 
-# the supply case also draws current from vdd through its 450 ohm and the bench's 50 ohm load
-@pytest.mark.parametrize("name, case, temp, other", [("sparam", "dut_pad", 27, 0), ("noise", "dut_pad", 16.85, 0),
-                                                     ("supply", "dut_supply_flat", 27, 1 / 500)])
-def test_collector_currents(bench, name, case, temp, other):
+def test_sparam_ground_settings_differ():
+    # the feedback case tells the three settings apart by 5% or more, so a swapped pair of figures shows
+    minima = [circuit.stability(s_parameters("dut_feedback", STABILITY, **setting))[0].min()
+              for setting in GROUNDS.values()]
+    assert all(abs(a - b) > 0.05 * max(minima) for a, b in itertools.combinations(minima, 2))
+
+
+@pytest.mark.parametrize("name, case, temp", [("sparam", "dut_pad", 27), ("noise", "dut_pad", 16.85),
+                                              ("supply", "dut_supply_flat", 27)])
+def test_collector_currents(bench, name, case, temp):
     figures, log = bench(name, case, temp=temp)
     assert not errors(log), errors(log)
-    vdd = 1.2 / (1 + PACKAGE_R * (STAND_IN_CONDUCTANCE + other))
-    for figure, conductance in COIL_CONDUCTANCE.items():
-        assert figures[figure] == pytest.approx(1e3 * conductance * vdd, rel=1e-3)
+    solution = dc(name, case, temp)
+    for figure, coil in COIL_CURRENTS.items():
+        assert figures[figure] == pytest.approx(1e3 * solution.i(coil).real, rel=1e-5)
 
 
 @pytest.mark.parametrize("name, figure", [("sparam", "ic1_ma"), ("noise", "ic1_ma"), ("supply", "ic1_ma"),
@@ -188,25 +156,23 @@ def test_collector_currents_fail_on_a_missing_coil(bench, name, figure):
 def test_antenna_figures(bench):
     figures, log = bench("antenna", "dut_pad")
     assert not errors(log), errors(log)
-    omega = 2j * np.pi * BAND
-    s11, _, _, _ = s_parameters(cascade(shunt(1 / (omega * 1e-6)), fixture_abcd(BAND, pad_core(BAND))))
-    assert figures["antenna_s11_max_db"] == pytest.approx(db(s11).max(), abs=0.05)
-    assert figures["antenna_ic1_ma"] == pytest.approx(1e3 * COIL_CONDUCTANCE["ic1_ma"] * STAND_IN_VDD, rel=1e-3)
+    antenna = circuit.bench("antenna", "dut_pad")
+    s11 = db(circuit.s_parameters(antenna, BAND, PORTS)[:, 0, 0])
+    assert figures["antenna_s11_max_db"] == pytest.approx(s11.max(), abs=1e-3)
+    current = antenna.solve(0, *circuit.pins()).i("l1.lcoil").real
+    assert figures["antenna_ic1_ma"] == pytest.approx(1e3 * current, rel=1e-5)
 
 
 # noise
 
 @pytest.mark.parametrize("temp", [16.85, 85])
-def test_noise_figure_of_an_attenuator(bench, temp):
+def test_noise_figure_of_the_pad(bench, temp):
     figures, log = bench("noise", "dut_pad", temp=temp)
     assert not errors(log), errors(log)
-    # a passive two-port at T0 has F = 1 / available gain, and its excess noise scales with its temperature
-    _, _, s21, s22 = s_parameters(fixture_abcd(BAND, pad_core(BAND)))
-    available_gain = abs(s21) ** 2 / (1 - abs(s22) ** 2)
-    factor = 1 + (1 / available_gain - 1) * (temp + 273.15) / T0
-    nf = 10 * np.log10(factor)
-    assert figures["nf_max_db"] == pytest.approx(nf.max(), abs=0.05)
-    assert figures["nf_4g_db"] == pytest.approx(nf[18], abs=0.05)
+    # every resistor makes its thermal noise at the circuit's temperature, the source at 290 K
+    nf = circuit.noise_figure_db(circuit.bench("noise", "dut_pad", temp), BAND)
+    assert figures["nf_max_db"] == pytest.approx(nf.max(), abs=1e-3)
+    assert figures["nf_4g_db"] == pytest.approx(nf[18], abs=1e-3)
 
 
 def run_noise_shares(path):
@@ -242,74 +208,90 @@ def test_noise_share_of_a_series_resistor(tmp_path):
     assert not errors(log), errors(log)
     code, shares, output = run_noise_shares(tmp_path / "noise_totals.txt")
     assert code == 0, output
-    # r1 and the source are in series in one loop, so r1's share is R1 / 50 at 290 K
-    resistance = 500.2
-    assert shares["share_r1"] == pytest.approx(resistance / Z0, rel=0.03)
-    assert shares["share_total"] == pytest.approx(resistance / Z0, rel=0.03)
+    # r1 and the source share one loop, so r1's share is near R1 / 50 at 290 K; 3% covers the kit's
+    # value of the rppd, which the stand-in takes as 500.2 ohm
+    series = circuit.bench("noise", "dut_series_r1", 16.85)
+
+    def power(between=None):
+        return np.trapezoid([series.output_noise(f, "rfout", "vss", between) for f in BAND], BAND)
+
+    source = power(("src", "rfin"))
+    assert shares["share_r1"] == pytest.approx(power(("rfin", "rfout")) / source, rel=0.03)
+    assert shares["share_total"] == pytest.approx(power() / source - 1, rel=0.03)
     for other in ("share_q1", "share_q2", "share_q3", "share_rb2", "share_rfb", "share_le"):
         assert shares[other] < 1e-3
 
 
 # supply
 
-def supply_transfer(case, frequency):
-    omega = 2j * np.pi * frequency
-    load = 1 / (1 / Z0 + omega * MIXER_C)
-    if case == "dut_supply_flat":
-        couple = 450.0
-    elif case == "dut_supply_highpass":
-        couple = 1 / (omega * 5e-12)
-    else:
-        couple = 450.0
-        load = 1 / (1 / load + omega * 100e-12)
-    path = couple + load
-    package = PACKAGE_R + omega * PACKAGE_L
-    vdd = path / (path + package)
-    return vdd, vdd * load / path
-
-
 @pytest.mark.parametrize("case", ["dut_supply_flat", "dut_supply_highpass", "dut_supply_lowpass"])
 def test_supply_ripple(bench, case):
     figures, log = bench("supply", case)
     assert not errors(log), errors(log)
-    vdd, out = supply_transfer(case, SUPPLY)
-    assert figures["psr_max_db"] == pytest.approx(db(out).max(), abs=0.05)
-    assert figures["ripple_n1_db"] == pytest.approx(db(vdd).max(), abs=0.05)
-    assert figures["ripple_n2_db"] == pytest.approx(db(out).max(), abs=0.05)
-    assert figures["ripple_c3_db"] == pytest.approx(db(vdd).max(), abs=0.05)
+    supply = circuit.bench("supply", case)
+    # n1 and c3 are vdd in the stand-ins, and n2 is rfout
+    out, vdd = np.array([[solution.v("rfout", "vss"), solution.v("vdd", "vss")]
+                         for solution in (supply.solve(f, {"vsup": 1.0}) for f in SUPPLY)]).T
+    assert figures["psr_max_db"] == pytest.approx(db(out).max(), abs=1e-3)
+    assert figures["ripple_n1_db"] == pytest.approx(db(vdd).max(), abs=1e-3)
+    assert figures["ripple_n2_db"] == pytest.approx(db(out).max(), abs=1e-3)
+    assert figures["ripple_c3_db"] == pytest.approx(db(vdd).max(), abs=1e-3)
 
 
 # pulse
+
+PULSE_TIME = np.arange(700e-9, 770e-9, 0.25e-12)
+TONE_HZ = 100e6
+
+
+def pulse_output(setting):
+    """v(rfout,vss) of the gain case from 700 to 770 ns: the pulse through the fixture, and the two tones."""
+    gain = circuit.bench("pulse", "dut_gain", **setting)
+    source = 2e-3 * np.exp(-0.5 * ((PULSE_TIME - 750e-9) / 161e-12) ** 2) * \
+        np.cos(2 * np.pi * 4.6e9 * (PULSE_TIME - 750e-9))
+    frequency = np.fft.rfftfreq(PULSE_TIME.size, PULSE_TIME[1] - PULSE_TIME[0])
+    # the pulse holds nothing above 12 GHz
+    transfer = np.zeros(frequency.size, complex)
+    for index in np.flatnonzero(frequency < 12e9):
+        transfer[index] = gain.solve(frequency[index], {"vsrc": 1.0}).v("rfout", "vss")
+    pulse = np.fft.irfft(np.fft.rfft(source) * transfer, PULSE_TIME.size)
+    tone = gain.solve(TONE_HZ, {"vquiet": 0.3e-3}, {"iground": 0.5e-3}).v("rfout", "vss")
+    return pulse + np.imag(tone * np.exp(2j * np.pi * TONE_HZ * PULSE_TIME)), abs(tone)
+
 
 def test_pulse_figures(bench):
     figures, log = bench("pulse", "dut_gain")
     assert not errors(log), errors(log)
 
-    time = np.arange(700e-9, 770e-9, 0.25e-12)
-    source = 2e-3 * np.exp(-0.5 * ((time - 750e-9) / 161e-12) ** 2) * np.cos(2 * np.pi * 4.6e9 * (time - 750e-9))
-    frequency = np.fft.rfftfreq(time.size, time[1] - time[0])
-    input_impedance = 1 / (1 / Z0 + 2j * np.pi * frequency * PAD_C)
-    rfin = np.fft.irfft(np.fft.rfft(source) * input_impedance / (Z0 + input_impedance), time.size)
-    out = 10 * rfin - 0.3e-3 * np.sin(2 * np.pi * 1e9 * time)
-    window = (time >= 740e-9) & (time <= 770e-9)
-    pulse_peak = np.abs(out[window]).max()
-    assert figures["gain_db"] == pytest.approx(20 * math.log10(pulse_peak / 1e-3), abs=0.15)
-    assert figures["quiet_db"] == pytest.approx(20 * math.log10(0.3e-3 / pulse_peak), abs=0.15)
+    out, quiet = pulse_output({})
+    pulse_peak = np.abs(out[PULSE_TIME >= 740e-9]).max()
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(pulse_peak / 1e-3), abs=0.05)
+    assert figures["quiet_db"] == pytest.approx(20 * math.log10(quiet / pulse_peak), abs=0.1)
 
-    # 120 ohm and 2.4 uH beside the stand-ins' 5.5 mS, behind the package
-    conductance = STAND_IN_CONDUCTANCE
-    resistance = 120 + PACKAGE_R
-    tau = (2.4e-6 + PACKAGE_L) / resistance
+    # 120 ohm and 2.4 uH beside the stand-ins' 5.5 mS, behind the package and the vss bond
+    resistance = 120 + circuit.PACKAGE_R + circuit.VSS_R
+    tau = (2.4e-6 + circuit.PACKAGE_L + circuit.VSS_L) / resistance
     ramp = 100e-9
-    final = 1.2 / resistance + 1.2 * conductance
+    final = 1.2 / resistance + 1.2 * sum((0.5e-3, 0.8333e-3, 4.1667e-3))
     lag = 1.2 / (resistance * ramp) * tau * (math.exp(ramp / tau) - 1)
     settle = tau * math.log(lag / (0.01 * final)) - ramp
     assert figures["settle_ns"] == pytest.approx(settle * 1e9, abs=2)
 
-    supply = 1.2 / (PACKAGE_R + 1 / (1 / 120 + conductance))
-    pin = 1.2 - PACKAGE_R * supply
-    bias = 50e-6 * (1 / (1 / 10e3 + 1 / 1e6))
-    assert figures["power_mw"] == pytest.approx(1e3 * (supply * pin + 50e-6 * bias), rel=0.005)
+    # power into vdd and ibias, each against the chip's vss
+    solution = dc("pulse", "dut_gain")
+    power = -solution.i("vsup").real * solution.v("vdd", "vss").real + 50e-6 * solution.v("ibias", "vss").real
+    assert figures["power_mw"] == pytest.approx(1e3 * power, rel=1e-4)
+
+
+@pytest.mark.parametrize("grounds", ["_coupled_ground", "_ideal_ground"])
+def test_pulse_quiet_window_with_other_grounds(bench, grounds):
+    figures, log = bench("pulse", "dut_gain")
+    assert not errors(log), errors(log)
+    # the quiet window of each setting is measured against the pulse of the packaged run
+    out, _ = pulse_output({})
+    pulse_peak = np.abs(out[PULSE_TIME >= 740e-9]).max()
+    _, quiet = pulse_output(GROUNDS[grounds])
+    assert figures[f"quiet{grounds}_db"] == pytest.approx(20 * math.log10(quiet / pulse_peak), abs=0.1)
 
 
 def test_pulse_settled_within_the_ramp(bench):
@@ -322,20 +304,23 @@ def test_pulse_settled_within_the_ramp(bench):
 def test_pulse_stops_while_the_supply_current_moves(bench):
     figures, log = bench("pulse", "dut_unsettled")
     assert errors(log)
-    assert not figures.keys() & {"gain_db", "power_mw", "quiet_db", "settle_ns"}
+    assert not figures.keys() & {"gain_db", "power_mw", "quiet_db", "settle_ns", "quiet_coupled_ground_db",
+                                 "quiet_ideal_ground_db"}
 
 
 # two tones
+
+def tone_amplitudes(frequencies, emf):
+    """Amplitudes at rfin against vssrf of tones of open-circuit amplitude emf, through the fixture."""
+    cubic = circuit.bench("iip3", "dut_cubic")
+    return [emf * abs(cubic.solve(f, {"vsrc": 1.0}).v("rfin", "vssrf")) for f in frequencies]
+
 
 def test_iip3_of_a_cubic(bench):
     figures, log = bench("iip3", "dut_cubic")
     assert not errors(log), errors(log)
     emf = 2 * math.sqrt(2 * Z0 * 1e-3 * 10 ** (-45 / 10))
-    amplitude = []
-    for frequency in (4.60e9, 4.62e9):
-        impedance = 1 / (1 / Z0 + 2j * math.pi * frequency * PAD_C)
-        amplitude.append(emf * abs(impedance / (Z0 + impedance)))
-    a1, a2 = amplitude
+    a1, a2 = tone_amplitudes((4.60e9, 4.62e9), emf)
     linear, cubic = 10.0, 1333.0
     fundamental = [linear * a1 + cubic * (0.75 * a1 ** 3 + 1.5 * a1 * a2 ** 2),
                    linear * a2 + cubic * (0.75 * a2 ** 3 + 1.5 * a2 * a1 ** 2)]
@@ -343,4 +328,22 @@ def test_iip3_of_a_cubic(bench):
     fundamental_db = np.mean(db(np.array(fundamental)))
     im3_db = np.mean(db(np.array(products)))
     assert figures["pin_dbm"] == pytest.approx(-45, abs=0.01)
-    assert figures["iip3_dbm"] == pytest.approx(-45 + (fundamental_db - im3_db) / 2, abs=0.1)
+    assert figures["iip3_dbm"] == pytest.approx(-45 + (fundamental_db - im3_db) / 2, abs=0.05)
+
+
+# dc resistance of LE
+
+def test_coil_figures(bench):
+    figures, log = bench("coil", "dut_emitter")
+    assert not errors(log), errors(log)
+    # Ic1 is 0.1 V over LE's 2 ohm, scaled, and 28 ohm
+    stated = circuit.COIL_RDC * 5e-9
+    assert figures["le_half_ic1_ma"] == pytest.approx(1e3 * 0.1 / (0.5 * stated + 28), rel=1e-5)
+    assert figures["le_double_ic1_ma"] == pytest.approx(1e3 * 0.1 / (2 * stated + 28), rel=1e-5)
+
+
+def test_coil_stops_on_a_failed_operating_point(bench):
+    figures, log = bench("coil", "dut_emitter_unsolvable")
+    assert errors(log)
+    assert figures["le_half_ic1_ma"] == pytest.approx(1e3 * 0.1 / (0.5 * circuit.COIL_RDC * 5e-9 + 28), rel=1e-5)
+    assert "le_double_ic1_ma" not in figures

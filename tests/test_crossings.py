@@ -16,6 +16,7 @@ specification.loader.exec_module(crossings)
 ROWS, BENCHES = crossings.read_config(CONFIG)
 CORNERS = [corner["name"] for corner in crossings.own_corners(CONFIG)]
 SHOWN = [row for row in ROWS if not row.get("samples") and row["figure"].split(".")[0] in BENCHES]
+DRAWN = [row for row in ROWS if row.get("samples") and set(row.get("corners", [])) and set(row["corners"]) <= set(CORNERS)]
 
 
 def bench_of(row):
@@ -39,8 +40,23 @@ def runs(tmp_path):
         for bench in {bench_of(row) for row in SHOWN}:
             write_run(folder, corner, bench,
                       {row["name"]: row.get("min", row.get("max")) for row in SHOWN if bench_of(row) == bench})
+    for row in DRAWN:
+        for corner in row["corners"]:
+            write_statistic(folder, corner, row, row["max"] - 0.5, row["max"])
     (folder / "source.txt").write_text("commit=0123456789ab\ndate=2000-01-02\n")
     return folder
+
+
+def write_statistic(runs, corner, row, low, high, status=0):
+    """A mismatch run as signoff sim leaves it: the samples, then mean - 3 sigma and mean + 3 sigma."""
+    bench = bench_of(row)
+    folder = runs / corner / f"{bench}_mismatch" / "spec"
+    folder.mkdir(parents=True, exist_ok=True)
+    where = f'"{corner}, 3sigma of 30 samples"'
+    lines = ["row,where,value,unit,netlist", f"{row['name']},{corner} sample 1,{(low + high) / 2},dB,schematic",
+             f"{row['name']},{where},{low},dB,schematic", f"{row['name']},{where},{high},dB,schematic"]
+    (folder / "values.csv").write_text("\n".join(lines) + "\n")
+    (runs / f"{corner}.{bench}.mismatch.status").write_text(f"{status}\n")
 
 
 def generate(runs, output):
@@ -117,4 +133,42 @@ def test_status_that_disagrees_with_the_limits_fails(runs, tmp_path, value, stat
     set_value(runs, CORNERS[2], "noise_figure", value, status)
     result = generate(runs, output)
     assert result.returncode == 1 and "disagrees" in result.stderr
+    assert not output.exists()
+
+
+def test_mismatch_at_the_worst_crossing(runs, tmp_path):
+    assert [row["name"] for row in DRAWN] == ["noise_figure_mismatch_crossing"]
+    row = DRAWN[0]
+    output = tmp_path / "crossings.rst"
+    write_statistic(runs, row["corners"][0], row, 4.71, 5.13)
+    assert generate(runs, output).returncode == 0
+    line = next(line for line in output.read_text().splitlines() if line.startswith(row["name"] + " "))
+    assert "5.13" in line and "4.71" not in line and "missed" not in line
+
+
+def test_mismatch_miss_is_marked(runs, tmp_path):
+    row = DRAWN[0]
+    output = tmp_path / "crossings.rst"
+    write_statistic(runs, row["corners"][0], row, 5.2, 5.62, status=1)
+    assert generate(runs, output).returncode == 0
+    line = next(line for line in output.read_text().splitlines() if line.startswith(row["name"] + " "))
+    assert "5.62 missed" in line
+
+
+@pytest.mark.parametrize("damage", ["not run", "failed", "disagrees", "no statistic"])
+def test_damaged_mismatch_run_fails(runs, tmp_path, damage):
+    row = DRAWN[0]
+    corner = row["corners"][0]
+    output = tmp_path / "crossings.rst"
+    if damage == "not run":
+        (runs / f"{corner}.noise.mismatch.status").unlink()
+    elif damage == "failed":
+        write_statistic(runs, corner, row, 4.7, 5.1, status=2)
+    elif damage == "disagrees":
+        write_statistic(runs, corner, row, 4.7, 5.1, status=1)
+    else:
+        values = runs / corner / "noise_mismatch" / "spec" / "values.csv"
+        values.write_text("\n".join(values.read_text().splitlines()[:2]) + "\n")
+    result = generate(runs, output)
+    assert result.returncode == 1, result.stderr
     assert not output.exists()

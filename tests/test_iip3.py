@@ -6,11 +6,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from test_benches import PAD_C, Z0, errors, run_bench
+from test_benches import Z0, errors, run_bench, tone_amplitudes
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "sweeps" / "iip3.py"
-HEADER = " time            v(rfout)        v(src)          v(mid)         "
+HEADER = " time            output          v(src)          v(mid)         "
 LEVELS = [-50, -47.5, -45, -42.5, -40, -37.5, -35, -32.5, -30]
 # ngspice's window after linearize: 50 to 100 ns in 2.5 ps, both ends included
 TIME = 50e-9 + 2.5e-12 * np.arange(20001)
@@ -244,11 +244,8 @@ def test_sweep_deck_on_a_cubic(tmp_path):
     result, figures = run(tmp_path, tmp_path / "iip3.rst")
     assert result.returncode == 0, result.stderr
 
-    # the pad's 100 fF on rfin divides each tone before the cubic
-    factor = []
-    for frequency in (4.60e9, 4.62e9):
-        impedance = 1 / (1 / Z0 + 2j * math.pi * frequency * PAD_C)
-        factor.append(abs(2 * impedance / (Z0 + impedance)))
+    # the pad's 100 fF and the vssrf bond divide each tone before the cubic
+    factor = tone_amplitudes((4.60e9, 4.62e9), 2.0)
     slopes, crossing, point = expected_cubic(LEVELS, factor)
     names = ["slope_tone_4g60", "slope_tone_4g62", "slope_im3_4g58", "slope_im3_4g64"]
     assert [figures[name] for name in names] == pytest.approx(slopes, abs=5e-3)

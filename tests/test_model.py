@@ -203,6 +203,28 @@ def test_cut_top_instantiates_the_cut_core():
     assert core[0].split()[-3:] == ["gain_in", "output_in", "hohband_core_cut"]
 
 
+def test_decks_follow_the_fixture(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "netlist.spice")
+    top = bench.subckt((ROOT / "cells" / "hohband.sp").read_text(), "hohband")[0].split()[2:]
+    decks = {"amplifier": bench.amplifier_deck(tmp_path)}
+    decks |= {stage: bench.stage_deck(stage, tmp_path) for stage in bench.STAGES}
+    for name, text in decks.items():
+        lines = text.splitlines()
+        assert "iref vss ibias {iref}" in lines
+        assert all(line.split()[2] == "vss" for line in lines if line.startswith("vtrim"))
+        dut = next(line.split() for line in lines if line.startswith("xdut"))
+        assert dut[1:len(top) + 1] == top
+        # a port on a cut net sits behind its dc block, and is taken at the net it blocks
+        blocked = {line.split()[2]: line.split()[1] for line in lines if line.startswith("cblock")}
+        terminals = [line.split()[1:3] for line in lines if line.startswith(("vport", "rrest_"))]
+        assert terminals
+        for node, ground in terminals:
+            assert ground == ("0" if blocked.get(node, node) == "rfin" else "vss"), (name, node, ground)
+    assert f"cpad rfin vssrf {bench.PAD_F}" in decks["amplifier"].splitlines()
+    assert f"cmixer rfout vss {bench.MIXER_F}" in decks["amplifier"].splitlines()
+
+
 def test_missing_sweep_fails(tmp_path):
     with pytest.raises(bench.BenchError, match="no sweep"):
         bench.read_sweep(tmp_path / "stage.dat", 7)

@@ -1,5 +1,5 @@
 * flat core in the shape of an extracted one, for cutting at n1 and n2
-.subckt hohband_core rfin rfout vdd vss ibias trim2 trim1 trim0 emit n1 peak1 n2 peak2 c3
+.subckt hohband_core rfin rfout vdd vss vssrf ibias trim2 trim1 trim0 emit ret n1 peak1 n2 peak2 c3
 X0 n1 xin_base emit vss npn13g2 nx=1
 X1 n1 xgain_base cap_cmim l=20u w=20u
 X2 n2 xgain_base xgain_emit vss npn13g2 nx=4

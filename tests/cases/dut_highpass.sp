@@ -1,6 +1,6 @@
 * series 0.5 pF between rfin and rfout, so S21 rises across the band
 .include probes.sp
-.subckt hohband rfin rfout vdd vss ibias trim2 trim1 trim0
+.subckt hohband rfin rfout vdd vss vssrf ibias trim2 trim1 trim0
 xl1 vdd coil1 vss hohband_coil l=1.5n
 xlp vdd coil2 vss hohband_coil l=3n
 xlc vdd coil3 vss hohband_coil l=5n

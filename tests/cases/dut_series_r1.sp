@@ -1,7 +1,7 @@
 * the resistor r1 (rppd, about 500 ohm) alone in series between rfin and rfout
 .include probes.sp
 .include named_core.sp
-.subckt hohband rfin rfout vdd vss ibias trim2 trim1 trim0
+.subckt hohband rfin rfout vdd vss vssrf ibias trim2 trim1 trim0
 xcore rfin rfout vss named_core
 xle vss vss vss hohband_coil l=1n
 xl1 vdd coil1 vss hohband_coil l=1.5n

@@ -57,7 +57,7 @@ The configuration adds rows of its own, met at every corner in the same run unle
 
 bias_q2_mismatch misses on the extracted core only because the extracted netlist that signoff simulates holds the four drawn instances of Q2 as one npn13g2 with nx = 4, which draws one area spread instead of four. It is listed in `signoff/pending` as a tool item, and `make bias-spread`, run by `make test`, holds the row on the schematic, where Q2 is four instances as drawn.
 
-`signoff run signoff/hohband_core.toml` signs off the drawn core as an analog cell: the kit's DRC with no error, LVS of the whole core against cells/hohband_core.sp and its five blocks, and the row function_drawn (pulse gain of 12 dB or more on the extracted core at tt, slow_hot and fast_cold). Its planted fault, a VDDF strap to R1 drawn without its vias, must fail LVS. `make kit-rules` measures LU.b and the wide-metal spacing rules on the same GDS with a script of the project's own.
+`signoff run signoff/hohband_core.toml` signs off the drawn core as an analog cell: the kit's DRC with no error, LVS of the whole core against cells/hohband_core.sp and its five blocks, and the row function_drawn (pulse gain of 12 dB or more on the extracted core at tt, slow_hot and fast_cold). Its planted fault, a VDDF strap to R1 drawn without its vias, must fail LVS. `make kit-rules` measures LU.b and the wide-metal spacing rules on the same GDS with a script of the project's own. The sign-off extracts capacitance only, so `make wiring-budget` measures the resistance of the drawn emitter and base wiring of Q1 and Qr1 on the same GDS and holds it to the budget in the design notes.
 
 `make crossings` runs every bench once, outside CI, at six crossings that the corners above leave out: the slow corner cold at 1.32 V, the fast corner hot at 1.08 V, and slow transistors with fast passives or fast transistors with slow passives, each at 85 C and 1.08 V and at -20 C and 1.32 V. doc/crossings.rst holds the table, from the extracted core. Every row that holds at every corner is met at the six crossings, and the noise figure is highest with slow transistors and fast passives at 85 C (5.18 dB). The model agrees with the transistors within 0.022 dB at 4.6 GHz at every crossing.
 
@@ -79,10 +79,11 @@ The tools come with the machine image: ngspice 45, KLayout 0.30, the IHP SG13G2 
 
 ```
 make               # the whole amplifier at the typical corner, one table per bench
-make test          # tests of the project's own measurements, the core drawn from source, its kit rules, signoff run on every configuration, the spread of the stage currents on the schematic, the open items
+make test          # tests of the project's own measurements, the core drawn from source, its kit rules, the wiring budget of the input stage, signoff run on every configuration, the spread of the stage currents on the schematic, the open items
 make layout        # the drawn core, and each drawn block alone, as GDS in build/gds
 make layout-png    # doc/hohband_core.png from the GDS
 make wiring        # the extracted wiring of the rf nets, from the last signoff run
+make wiring-budget # the resistance of the drawn wiring of Q1 and Qr1 against its budget, on build/gds/hohband_core.gds
 make noise-shares  # the shares of the noise factor by device group, on the schematic at tt and slow_hot
 make crossings     # every bench once at the six crossings, tabulated in doc/crossings.rst (not run in CI)
 make kit-rules     # LU.b and the wide-metal spacing rules measured on build/gds/hohband_core.gds
@@ -91,19 +92,19 @@ make model-sweeps  # the model over the band and temperature, doc/model_sweeps.r
 make iip3          # two tones from -50 to -30 dBm at tt on the schematic, fitted and recorded in doc/iip3.rst (not run in CI)
 ```
 
-`signoff` is the project's sign-off tool and is needed by every command above except make layout, make layout-png and make wiring. It simulates every bench at every corner and over mismatch, and holds each figure to its limit. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, and `SIGNOFF FAIL` or `SIGNOFF ERROR` fails the build.
+`signoff` is the project's sign-off tool and is needed by every command above except make layout, make layout-png, make wiring and make wiring-budget. It simulates every bench at every corner and over mismatch, and holds each figure to its limit. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, and `SIGNOFF FAIL` or `SIGNOFF ERROR` fails the build.
 
-The benches name no device or node inside hohband_core, so they run unchanged on its extracted netlist. Each collector current is read from the DC current of the coil that feeds its stage (L1 for Q1, LP for Q2, LC for Q3), and only the core's ports are probed. The shares of the noise factor by device need the schematic's instance names, so they are not a bench of the sign-off. `make noise-shares` runs them on the schematic and groups the devices by block and instance name, so Q1 is the sum of all its instances.
+The benches name no device or node inside hohband_core, so they run unchanged on its extracted netlist. Each collector current is read from the DC current of the coil that feeds its stage (L1 for Q1, LP for Q2, LC for Q3), and only the core's ports are probed. VSS and VSSRF reach the board's ground through bonds of their own, the supply source and the antenna sit on the board's ground, and every output is taken at RFOUT against VSS. The shares of the noise factor by device need the schematic's instance names, so they are not a bench of the sign-off. `make noise-shares` runs them on the schematic and groups the devices by block and instance name, so Q1 is the sum of all its instances.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | cells | one hand-written SPICE subcircuit per block: the blocks hohband_input, hohband_gain, hohband_output, hohband_bias and hohband_decap, the coil model hohband_coil, the core hohband_core and the top level hohband |
-| layout | hohband_core.py, the klayout.db script that draws hohband_core with the blocks as subcells, kit_rules.py, the project's own measurement of LU.b and the wide-metal spacing rules, wiring.py, which sums the extracted wiring of chosen nets, and plot.py, which draws the picture of the core |
-| benches | plain ngspice testbenches (sparam, noise, supply, pulse, iip3, antenna) around a shared fixture of package, reference, trim pins, pad and mixer load, the noise-shares deck and the two-tone sweep deck |
+| layout | hohband_core.py, the klayout.db script that draws hohband_core with the blocks as subcells, kit_rules.py, the project's own measurement of LU.b and the wide-metal spacing rules, wiring.py, which sums the extracted wiring capacitance of chosen nets and measures the resistance of drawn wiring, and plot.py, which draws the picture of the core |
+| benches | plain ngspice testbenches (sparam, noise, supply, pulse, iip3, antenna, coil, edge) around a shared fixture of package, ground bonds, reference, trim pins, pad and mixer load, the noise-shares deck and the two-tone sweep deck |
 | model | the behavioural model: noisy two-ports and Touchstone files (twoport.py), the cascade and its band figures (amplifier.py), the command bench (bench.py), the read-back of the Touchstone files (touchstone.py) and the datasheet's sweeps (sweeps.py) |
 | sweeps | the configurations of the runs that make targets take outside the sign-off (the noise shares, the two-tone sweep, the six crossings and the model's fine sweeps), the grouping script of the noise shares, the fit of the two-tone sweep and the generator of doc/crossings.rst |
 | signoff | the sign-off configurations of the amplifier and of the drawn core, the locked limits (copied unchanged) and the pending list |
-| tests | known-answer tests of the figures that the benches compute, run on the benches as they are with simple circuits from tests/cases in place of the amplifier, of the grouping of the noise shares, of the fit of the two-tone sweep, of the crossings table, of the wiring sums, of the kit-rule measurement on small layouts that tests/cases writes at test time, and of the model (a two-stage cascade against the Friis formula, attenuators whose noise figure equals their loss, a correlated two-port against ngspice, garbled Touchstone files); tests/faults holds the planted faults |
+| tests | known-answer tests of the figures that the benches compute, run on the benches as they are with simple circuits from tests/cases in place of the amplifier and compared with a nodal analysis of the same circuits in the fixture (tests/circuit.py), of the grouping of the noise shares, of the fit of the two-tone sweep, of the crossings table, of the wiring sums, of the kit-rule measurement and the wire resistance on small layouts that tests/cases writes at test time, and of the model (a two-stage cascade against the Friis formula, attenuators whose noise figure equals their loss, a correlated two-port against ngspice, garbled Touchstone files); tests/faults holds the planted faults |
 | doc | the datasheet, design notes, the design review table, the crossings table, the two-tone record, the model's sweeps and the pictures of the layout and of the model's curves |
