@@ -148,6 +148,9 @@ Noise figure in the chip
 
    With every coil at a Q of 8 in place of 10, the noise figure at slow_hot is 5.33 dB and at tt 3.94 dB (``signoff sim signoff/hohband.toml noise --corner slow_hot,tt --samples 0`` with q=8 as the coil model's default).
 
+Wire resistance record
+   ``make resistance`` at commit 524f9b5 (doc/resistance.rst) meets the bias rows and every in-band row but the noise figure, 5.87 dB at slow_hot against 5.5 dB. A .noise run at 6.1 GHz on the same netlist at slow_hot gives 11% of the output noise to wire resistors, 6.9% of it to one resistor of 9.4 ohm on the base net of Q1 and 1.4% to one of 11.5 ohm on the base net of Q2. In that netlist every npn13G2 terminal of a net sits on one node, which Magic's resistance extraction puts where Rb1 (and Rb2) meets the net, so the whole base wiring from Rb1 to Cb1 lies in series with every base of Q1, although its far part carries only the base current. The drawn metal gives 1.07 to 2.53 ohm from each base to Cb1 (``make wiring-budget``). Metal3 on the base rails and a via stack on the base bus three times taller moved the noise figure by under 0.02 dB in that extraction (``signoff sim sweeps/resistance.toml noise --corner slow_hot --samples 0`` on each variant). The record therefore overstates the base resistance of Q1, by an amount that this extraction cannot tell.
+
 Simulation
 ----------
 

@@ -1,7 +1,9 @@
 Design review
 =============
 
-The plan was reviewed against the specification before the circuit was built, once with six findings and once with two further cases, and again after the first cut, with six more (entries 9 to 14), before the core was drawn. Every finding and case that held is in the table below, with the fix and the run that covers it. Unless a row says otherwise, the results are from ``signoff run signoff/hohband.toml`` (``make test``) on the extracted core, at tt, with other corners named where they bind. The review of the first cut proposed a slow loop that sets Ic1 from a ratio of two rppd as one answer to entry 10. Repeated instances were chosen instead, so the architecture has no new loop or block and needed no further review.
+The plan was reviewed against the specification before the circuit was built, once with six findings and once with two further cases, and again after the first cut, with six more (entries 9 to 14), before the core was drawn. Every finding and case that held is in the table below, with the fix and the run that covers it. Unless a row says otherwise, the results are from ``signoff run signoff/hohband.toml`` (``make test``) on the extracted core, at tt, with other corners named where they bind. The review of the first cut proposed a slow loop that sets Ic1 from a ratio of two rppd as one answer to entry 10. Repeated instances were chosen instead, so the architecture has no new loop or block and needed no further review. Entries 1 to 14 give the figures of that run at commit 74f5f34, before the block was put in its chip's setting.
+
+A review of the drawn core found the chip around the block kinder in the benches than it will be (entries 15 to 19), and a second review of the revised plan tried the first fixes in simulation (entries 20 to 23) and found one more with the core extracted with resistance (entry 24). Entries 21 and 22 on the gain step itself come with the step. The fixes brought the input stage its own ground pin, a new coil model, Rdeg with its bypass, a bleed, emitter clamps and a tie between the grounds, but no new loop or block, so they needed no further review. Entries 15 on give the figures of ``make test`` at commit 524f9b5 unless they name another run.
 
 .. list-table::
    :header-rows: 1
@@ -82,3 +84,48 @@ The plan was reviewed against the specification before the circuit was built, on
      - serious
      - The final current is taken from 600 to 700 ns and the run stops if it still moves there. The quiet window starts at the settling time. The mirror has 1 um PMOS gates and a diode at 100 uA. Row power_up holds the settling time at 200 ns or less.
      - pulse, settle_ns 124 ns (147 ns at slow_cold), power 10.24 mW, quiet window -63.1 dB.
+   * - 15
+     - The benches tied VSS to the ideal ground while VDD had its package. With 0.2 nH between the chip's ground and the board K was 0.29 at fast_cold, and with 0.5 nH it fell below 0 at tt, slow_cold and fast_cold with S11 up to +10.5 dB.
+     - serious
+     - The fixture has VDD through 1 nH and 0.5 ohm, VSS through 0.5 nH and 0.1 ohm and VSSRF through 0.3 nH and 0.1 ohm, with the supply and the antenna on the board's ground and the mixer, the reference and the trim drivers on VSS. The 8 pF of undamped decoupling moved behind the damping rsil, and Cc2 fell from 5 to 1 pF so the output stage draws little supply current below the band.
+     - sparam and pulse at every corner. Packaged: K 23.3 or more (slow_cold), B1 0.0024 or more (fast_cold), quiet window -77.9 dB or lower (slow_hot). Ideal grounds: K 66.2 or more, B1 0.0023, quiet window -78.2 dB.
+   * - 16
+     - Ic1 hung on the DC resistance of LE, which the coil model took equal to its RF loss (14.45 ohm) and Qr1's emitter resistor copied. At 10, 7 and 4 ohm Ic1 rose to 0.806, 0.862 and 0.929 mA.
+     - serious
+     - The coil model has 0.4 ohm of DC resistance per nH apart from its RF loss. LE returns to VSSRF through Rdeg (28 ohm of rsil bypassed by 5 pF), Rer1 is 30 ohm, so LE's 2 ohm is a small part of either side and Rdeg tracks Rer1 over the resistor corners. The datasheet states each coil's DC resistance with its tolerance of 0.5 to 2 times and the minimum Q.
+     - coil, rows le_resistance_half_bias and le_resistance_double_bias: Ic1 0.761 and 0.729 mA at tt, 0.694 to 0.788 mA over the corners. bias_q1_mismatch 2.10% over 30 samples. With every coil at a Q of 8 the noise figure at slow_hot is 5.33 dB (design notes).
+   * - 17
+     - RFIN had no DC path and nothing clamped the emitter node. A 4 V step with a 200 ps edge at the pad took the emitter to 2.8 to 3.0 V and n1 to -1.34 V.
+     - serious
+     - A 10 kohm rppd from RFIN to VSSRF, clamps of npn13G2 junctions from the emitter node to VSSRF (16 emitters for a rising edge, 4 for a falling one), and the pad protection that the core needs stated in the datasheet. A base clamp from VDDF leaked 2 uA into the base at fast_hot and was removed.
+     - edge at tt, slow_hot and fast_cold: reverse emitter-base voltage of Q1 0.90 V or less (0.82 and 0.55 V at slow_cold and fast_hot, design notes). The fault missing_emitter_clamp fails edge_reverse_eb at 2.75 V. n1 falls to -1.12 to -1.16 V against -0.5 V after three attempts, and edge_n1 is on the pending list.
+   * - 18
+     - The binding noise figure had little margin once legal conditions stack: wire resistance in the rails of Q1, the crossing of slow transistors with fast passives at 85 C, mismatch and coils with a Q of 8.
+     - serious
+     - The noise figure at slow_hot is held at 5.2 dB in the packaged fixture by an own row (noise_figure_in_chip), the wire resistance of the input stage is budgeted and measured (entry 24), and make crossings records mean plus three sigma over 30 samples at the worst crossing.
+     - noise at slow_hot 5.26 dB against 5.2 dB after three attempts (on the pending list, design notes), 5.20 dB before the straps of entry 24. noise_figure_mismatch 5.45 dB at slow_hot against 5.5 dB. make crossings: 5.34 dB at slow transistors with fast passives (85 C, 1.08 V), and mean plus three sigma over 30 samples there 5.55 dB, above 5.5 dB and on the pending list (doc/crossings.rst).
+   * - 19
+     - The datasheet's headline claimed more than the runs: 15.9 dB, -11.5 dB and 5.1 dB over process, supply and temperature, against 14.47 dB, -11.12 dB and 5.18 dB at the crossings and 5.23 dB over mismatch.
+     - moderate
+     - The headline gives the worst over the five corners, the crossings and mismatch, each with its source and run.
+     - The headline's table gives each figure with its corner and run: S21 14.46 dB, flatness 2.45 dB, S11 -9.91 dB, noise figure 5.34 dB at the crossings, and 5.45 and 5.55 dB over mismatch at slow_hot and at the worst crossing.
+   * - 20
+     - The fixes first planned for entry 15 could not cure it. The package of VDD and VSS resonated with the decoupling, Q3's current returned through it and the bounce sat under the base of Q1. On the input stage's own ground the bond under the base of Q1 gave K below 0 near 20 GHz when it was 0.5 nH.
+     - serious
+     - VSSRF beside RFIN, through 0.3 nH and 0.1 ohm, carries Cb1, Rdeg (and so LE), the bleed and the clamps, and no substrate taps. With the clamps in place the two bonds and the capacitance between the grounds resonated above 17 GHz (K of -12.4 at tt), and 100 ohm of rsil from VSSRF to VSS damps it.
+     - sparam with the ground bonds coupled by 0.3: K 2.96 or more (fast_cold), B1 0.0025, and the quiet window -77.9 dB or lower at every corner.
+   * - 21
+     - The noise stack of the chip's setting (package, coil model, clamp) and the step's off state would come to about 5.6 dB at slow_hot.
+     - serious
+     - The part without the step is shown first: the noise figure at slow_hot in the packaged fixture with the new coil model, Rdeg, the bleed and the clamps. The step's own cost comes with the step.
+     - noise at slow_hot 5.20 dB before and 5.26 dB after the straps of entry 24, against a target of 5.2 dB (design notes, Noise figure in the chip).
+   * - 23
+     - The benches first planned did not fit CI in 30 minutes, because the transient benches stepped 10 ps for 770 ns on the extracted core.
+     - serious
+     - pulse takes steps of up to 150 ps, and under 6 ps only from 746 to 756 ns around the pulse. The edge bench starts from the operating point. Every row stays on the capacitance extraction, and make resistance records the run with resistance outside CI.
+     - make test took 18.5 minutes on this machine (8 cores) at commit 524f9b5, and .ci/run on a clean clone is timed at each hand-in.
+   * - 24
+     - Wire resistance moved the bias and the noise: the core extracted with resistance as well gave Ic1 of 0.823 mA at tt and a noise figure of 5.53 dB at slow_hot.
+     - serious
+     - make wiring-budget measures the resistance of the Q1 and Qr1 paths on the drawn metal and holds it to a budget in make test. The Q1 rails are stacked to Metal5 and to TopMetal1 at both ends with a strap back to Cin, and the reference rails and the base bus carry more metal. make resistance records sparam and noise with resistance at tt and slow_hot.
+     - make wiring-budget: Q1 emitters 0.47 ohm in parallel (0.5), bases 0.93 ohm (1), emitter balance 0.67 ohm (1). make resistance (doc/resistance.rst): Ic1 0.781 and 0.751 mA at tt and slow_hot, every in-band row met but the noise figure, 5.87 dB at slow_hot, where the extraction puts every base of Q1 at the far end of Rb1 (design notes, on the pending list).

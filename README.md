@@ -1,6 +1,6 @@
 # hohband
 
-Hohband is a 3.1 to 6.1 GHz ultra-wideband low-noise amplifier IP on IHP SG13G2 for the receive path of an impulse-radio UWB transceiver. A common-base npn13G2 input stage, whose 1/gm is the 50 ohm termination, is followed by a degenerated common-emitter gain stage with a shunt-peaked load and a shunt-feedback output stage fed by a coil. An sg13_lv MOS current mirror biases each stage from the chip's 50 uA reference, with a static 3-bit trim. The core is drawn and signed off as one 300 x 300 um layout. The coils LE, L1, LP and LC lie outside it. The reference manual of the IP is the [datasheet](doc/datasheet.rst).
+Hohband is a 3.1 to 6.1 GHz ultra-wideband low-noise amplifier IP on IHP SG13G2 for the receive path of an impulse-radio UWB transceiver. A common-base npn13G2 input stage, whose 1/gm is the 50 ohm termination, is followed by a degenerated common-emitter gain stage with a shunt-peaked load and a shunt-feedback output stage fed by a coil. An sg13_lv MOS current mirror biases each stage from the chip's 50 uA reference, with a static 3-bit trim. The core is drawn and signed off as one 300 x 364 um layout. The coils LE, L1, LP and LC lie outside it, and the input stage returns to a ground pin of its own, VSSRF. The reference manual of the IP is the [datasheet](doc/datasheet.rst).
 
 ```
         VDDF (VDD through Rf0, with Cf0 to VSS)           VDD
@@ -8,10 +8,10 @@ Hohband is a 3.1 to 6.1 GHz ultra-wideband low-noise amplifier IP on IHP SG13G2 
              L1                  LP                        LC
              R1                  R2                        |
 RFIN - Cin -+- Q1 (CB) -- n1 -- Cc1 -- Q2 (CE) -- n2 -- Cc2 -- Q3 (CE) -- c3 -- Cout -- RFOUT
-            |   base to VSS by Cb1      emitter: Re2 || Ce2     emitters: 4 x Re3
+            |   base to VSSRF by Cb1    emitter: Re2 || Ce2     emitters: 4 x Re3
             LE                                                  Rfb + Cfb from c3 to the base of Q3
             |
-           VSS
+           ret - Rdeg || Cdeg - VSSRF     (RFIN - 10 kohm - VSSRF, emitter clamps to VSSRF, 100 ohm from VSSRF to VSS)
 
 IBIAS, TRIM2..0 -> hohband_bias -> i1, i2, i3 -> Qr1, Qr2, Qr3 -> Rb1, Rb2, Rb3 -> bases of Q1, Q2, Q3
 VDD -> hohband_decap -> VSS, and VDD -> Rf0 -> VDDF
@@ -19,59 +19,68 @@ VDD -> hohband_decap -> VSS, and VDD -> Rf0 -> VDDF
 
 ## Results
 
-Every figure below comes from `signoff run signoff/hohband.toml`, the run that `make test` makes, at commit 74f5f34, on the extracted core: hohband_core as drawn by layout/hohband_core.py, extracted by signoff with its capacitance, with the coils of cells/hohband.sp around it. The tt column is the typical corner (1.2 V, 27 C). The worst column is the worst of the five corners (tt, slow_hot, slow_cold, fast_cold, fast_hot), or of the 30 mismatch samples for the mismatch rows.
+Every figure below comes from `signoff run signoff/hohband.toml`, the run that `make test` makes, at commit 524f9b5, on the extracted core: hohband_core as drawn by layout/hohband_core.py, extracted by signoff with its capacitance, with the coils of cells/hohband.sp around it, in the packaged fixture of the chip (VDD through 1 nH and 0.5 ohm, VSS through 0.5 nH and 0.1 ohm, VSSRF through 0.3 nH and 0.1 ohm). The tt column is the typical corner (1.2 V, 27 C). The worst column is the worst of the five corners (tt, slow_hot, slow_cold, fast_cold, fast_hot), or of the 30 mismatch samples for the mismatch rows.
 
 | row | limit | tt | worst (corner) | source | status |
 |---|---|---|---|---|---|
-| s21_min | 12 dB or more | 19.55 dB | 15.92 dB (slow_hot) | extracted | met |
-| s21_flatness | 3 dB or less | 1.52 dB | 2.09 dB (slow_hot) | extracted | met |
-| s11 | -8 dB or less | -14.23 dB | -11.58 dB (fast_cold) | extracted | met |
-| noise_figure | 5.5 dB or less | 3.78 dB | 5.01 dB (slow_hot) | extracted | met |
-| stability_k | above 1 | 80.4 | 44.4 (fast_cold) | extracted | met |
-| stability_b1 | above 0 | 0.0125 | 0.0087 (fast_cold) | extracted | met |
-| supply_ripple | -15 dB or less | -20.40 dB | -19.29 dB (slow_cold) | extracted | met |
-| stability_quiet | -30 dB or less | -63.14 dB | -58.86 dB (slow_hot) | extracted | met |
-| power | 14 mW or less, tt | 10.24 mW | | extracted | met |
-| noise_figure_4g (stretch) | 4.5 dB or less, tt | 3.59 dB | | extracted | met |
-| iip3 (stretch) | -10 dBm or more, tt | -21.72 dBm | | extracted | missed, pending |
-| function_typical | 12 dB or more, tt | 20.35 dB | | extracted | met |
-| function | 12 dB or more | 20.35 dB | 17.00 dB (slow_hot) | extracted | met |
-| s11_mismatch | -8 dB or less | | -13.53 dB (tt sample 10) | extracted | met |
-| s21_min_mismatch | 12 dB or more | | 18.87 dB (tt sample 20) | extracted | met |
-| model_agreement | 1 dB or less | 0.015 dB | 0.033 dB (fast_cold) | model and extracted | met |
+| s21_min | 12 dB or more | 19.42 dB | 15.81 dB (slow_hot) | extracted | met |
+| s21_flatness | 3 dB or less | 1.68 dB | 2.34 dB (slow_hot) | extracted | met |
+| s11 | -8 dB or less | -12.18 dB | -9.97 dB (fast_cold) | extracted | met |
+| noise_figure | 5.5 dB or less | 3.90 dB | 5.26 dB (slow_hot) | extracted | met |
+| stability_k | above 1 | 26.3 | 23.3 (slow_cold) | extracted | met |
+| stability_b1 | above 0 | 0.0032 | 0.0024 (fast_cold) | extracted | met |
+| supply_ripple | -15 dB or less | -22.27 dB | -21.45 dB (slow_hot) | extracted | met |
+| stability_quiet | -30 dB or less | -81.90 dB | -77.92 dB (slow_hot) | extracted | met |
+| power | 14 mW or less, tt | 10.27 mW | | extracted | met |
+| noise_figure_4g (stretch) | 4.5 dB or less, tt | 3.75 dB | | extracted | met |
+| iip3 (stretch) | -10 dBm or more, tt | -21.16 dBm | | extracted | missed, pending |
+| function_typical | 12 dB or more, tt | 20.19 dB | | extracted | met |
+| function | 12 dB or more | 20.19 dB | 16.91 dB (slow_hot) | extracted | met |
+| s11_mismatch | -8 dB or less | | -11.75 dB (tt sample 24) | extracted | met |
+| s21_min_mismatch | 12 dB or more | | 18.86 dB (tt sample 25) | extracted | met |
+| model_agreement | 1 dB or less | 0.140 dB | 0.148 dB (slow_hot) | model and extracted | met |
 
 The configuration adds rows of its own, met at every corner in the same run unless the table says otherwise:
 
 | row | limit | tt | worst (corner) | source | status |
 |---|---|---|---|---|---|
-| dc_short_antenna_s11 | -8 dB or less, antenna shorting RFIN to VSS at DC | -14.25 dB | -11.60 dB (fast_cold) | extracted | met |
-| dc_short_antenna_bias | Ic of Q1 0.657 to 0.803 mA, same antenna | 0.739 mA | 0.719 to 0.746 mA | extracted | met |
-| bias_q1, bias_q2, bias_q3 | each Ic within 10% of 0.73, 1.0 and 5.0 mA | 0.739, 1.008, 5.13 mA | 0.937 mA for Q2 (slow_cold), 5.39 mA for Q3 (fast_cold) | extracted | met |
-| bias_q1_mismatch | sigma over mean of Ic1 3% or less, 30 samples | 2.59% | | extracted | met |
-| bias_q2_mismatch | sigma over mean of Ic2 4% or less, 30 samples | 4.63% | | extracted | missed, pending (tool) |
-| bias_q2_mismatch, `make bias-spread` | same | 2.85% | | schematic | met |
-| noise_figure_mismatch | mean plus three sigma of the noise figure 5.5 dB or less, 30 samples at each corner | | 5.23 dB (slow_hot) | extracted | met |
-| power_up | supply current settled to 1% within 200 ns of the ramp | 124 ns | 147 ns (slow_cold) | extracted | met |
-| model_s21_min, model_s21_flatness | S21 of the model 12 dB or more, 3 dB or less peak-to-peak | 19.56 dB, 1.45 dB | 15.94 dB, 2.00 dB (slow_hot) | model | met |
-| model_s11, model_noise_figure | S11 of the model -8 dB or less, noise figure 5.5 dB or less | -14.23 dB, 3.78 dB | -11.58 dB (fast_cold), 5.02 dB (slow_hot) | model | met |
+| dc_short_antenna_s11 | -8 dB or less, antenna shorting RFIN to VSS at DC | -12.19 dB | -9.98 dB (fast_cold) | extracted | met |
+| dc_short_antenna_bias | Ic of Q1 0.657 to 0.803 mA, same antenna | 0.750 mA | 0.712 to 0.775 mA | extracted | met |
+| bias_q1, bias_q2, bias_q3 | each Ic within 10% of 0.73, 1.0 and 5.0 mA | 0.750, 1.009, 5.15 mA | 0.775 mA for Q1 (fast_hot), 0.937 mA for Q2 (slow_cold), 5.42 mA for Q3 (fast_hot) | extracted | met |
+| bias_q1_mismatch | sigma over mean of Ic1 3% or less, 30 samples | 2.10% | | extracted | met |
+| bias_q2_mismatch | sigma over mean of Ic2 4% or less, 30 samples | 4.25% | | extracted | missed, pending (tool) |
+| bias_q2_mismatch, `make bias-spread` | same | 3.49% | | schematic | met |
+| noise_figure_mismatch | mean plus three sigma of the noise figure 5.5 dB or less, 30 samples at each corner | | 5.45 dB (slow_hot) | extracted | met |
+| power_up | supply current settled to 1% within 200 ns of the ramp | 105 ns | 122 ns (slow_cold) | extracted | met |
+| stability_k_coupled_ground, stability_b1_coupled_ground | K above 1 and B1 above 0 from 0.1 to 20 GHz, ground bonds coupled by 0.3 | 5.27, 0.0032 | 2.96, 0.0025 (fast_cold) | extracted | met |
+| stability_k_ideal_ground, stability_b1_ideal_ground | the same with ideal grounds | 116.8, 0.0030 | 66.2, 0.0023 (fast_cold) | extracted | met |
+| stability_quiet_coupled_ground, stability_quiet_ideal_ground | quiet window -30 dB or less in the same two settings | -81.90, -82.29 dB | -77.92, -78.24 dB (slow_hot) | extracted | met |
+| le_resistance_half_bias, le_resistance_double_bias | Ic of Q1 0.657 to 0.803 mA with LE's DC resistance at 0.5 and 2 times | 0.761, 0.729 mA | 0.788 mA (fast_hot), 0.694 mA (slow_cold) | extracted | met |
+| edge_reverse_eb | peak reverse emitter-base voltage of Q1 1.0 V or less, 4 V edges at the pad, tt, slow_hot and fast_cold | 0.68 V | 0.90 V (slow_hot) | extracted | met |
+| edge_n1 | n1 -0.5 V or more on the same edges | -1.14 V | -1.16 V (slow_hot) | extracted | missed, pending |
+| noise_figure_in_chip | noise figure 5.2 dB or less at slow_hot | | 5.26 dB (slow_hot) | extracted | missed, pending |
+| model_s21_min, model_s21_flatness | S21 of the model 12 dB or more, 3 dB or less peak-to-peak | 19.24 dB, 1.73 dB | 15.61 dB, 2.42 dB (slow_hot) | model | met |
+| model_s11, model_noise_figure | S11 of the model -8 dB or less, noise figure 5.5 dB or less | -12.18 dB, 3.95 dB | -10.14 dB (fast_cold), 5.44 dB (slow_hot) | model | met |
 
 bias_q2_mismatch misses on the extracted core only because the extracted netlist that signoff simulates holds the four drawn instances of Q2 as one npn13g2 with nx = 4, which draws one area spread instead of four. It is listed in `signoff/pending` as a tool item, and `make bias-spread`, run by `make test`, holds the row on the schematic, where Q2 is four instances as drawn.
 
 `signoff run signoff/hohband_core.toml` signs off the drawn core as an analog cell: the kit's DRC with no error, LVS of the whole core against cells/hohband_core.sp and its five blocks, and the row function_drawn (pulse gain of 12 dB or more on the extracted core at tt, slow_hot and fast_cold). Its planted fault, a VDDF strap to R1 drawn without its vias, must fail LVS. `make kit-rules` measures LU.b and the wide-metal spacing rules on the same GDS with a script of the project's own. The sign-off extracts capacitance only, so `make wiring-budget` measures the resistance of the drawn emitter and base wiring of Q1 and Qr1 on the same GDS and holds it to the budget in the design notes.
 
-`make crossings` runs every bench once, outside CI, at six crossings that the corners above leave out: the slow corner cold at 1.32 V, the fast corner hot at 1.08 V, and slow transistors with fast passives or fast transistors with slow passives, each at 85 C and 1.08 V and at -20 C and 1.32 V. doc/crossings.rst holds the table, from the extracted core. Every row that holds at every corner is met at the six crossings, and the noise figure is highest with slow transistors and fast passives at 85 C (5.18 dB). The model agrees with the transistors within 0.022 dB at 4.6 GHz at every crossing.
+`make crossings` runs every bench once, outside CI, at six crossings that the corners above leave out: the slow corner cold at 1.32 V, the fast corner hot at 1.08 V, and slow transistors with fast passives or fast transistors with slow passives, each at 85 C and 1.08 V and at -20 C and 1.32 V, and then the noise figure over 30 mismatch samples at the worst of them. doc/crossings.rst holds the table, from the extracted core at commit 524f9b5. Every locked row that holds at every corner is met at the six crossings. The noise figure is highest with slow transistors and fast passives at 85 C (5.34 dB), where its mean plus three sigma over mismatch is 5.55 dB and the model's noise figure 5.51 dB, both above 5.5 dB and on the pending list.
 
-The behavioural model in model/ cascades the pad, the three stages and the mixer's capacitance with scikit-rf, each stage a noisy two-port (S-parameters with the correlation matrix of its noise). Its command bench `model` simulates each stage alone on the extracted core, cut at n1 and n2 and driven between 50 ohm ports, and the whole amplifier in the same run, writes them as Touchstone files and compares the model's S21 at 4.6 GHz with the transistors'. The model's own band figures are held to the specification's limits as rows of the project. Two planted circuit faults run in the same sign-off. Ce2 drawn at 3.8 um in place of 38 um (tests/faults/ce2_decimal_slip.patch) drops the model's lowest S21 to 9.85 dB at slow_hot, and the reference of Q1 drawn without its emitter resistor (tests/faults/missing_rer1_input.patch) drops Ic1 to 0.544 to 0.576 mA at every corner, so model_s21_min and bias_q1 fail on them.
+`make resistance` runs the sparam and noise benches at tt and slow_hot, outside CI, on the core extracted with wire resistance as well, and writes doc/resistance.rst. At commit 524f9b5 the bias rows and the in-band rows hold there except the noise figure, 5.87 dB at slow_hot. That extraction puts the base terminals of all 16 instances of Q1 on one node at the far end of Rb1, 9.4 ohm of wiring from Cb1 (design notes), and the row is on the pending list.
+
+The behavioural model in model/ cascades the pad, the three stages and the mixer's capacitance with scikit-rf, each stage a noisy two-port (S-parameters with the correlation matrix of its noise). Its command bench `model` simulates each stage alone on the extracted core, cut at n1 and n2 and driven between 50 ohm ports, and the whole amplifier in the same run, writes them as Touchstone files and compares the model's S21 at 4.6 GHz with the transistors'. The model's own band figures are held to the specification's limits as rows of the project. Three planted circuit faults run in the same sign-off. Ce2 drawn at 3.8 um in place of 38 um (tests/faults/ce2_decimal_slip.patch) drops the model's lowest S21 to 9.60 dB at slow_hot, the reference of Q1 drawn without its emitter resistor (tests/faults/missing_rer1_input.patch) drops Ic1 to 0.439 to 0.499 mA at every corner, and the input stage without its emitter clamps (tests/faults/missing_emitter_clamp.patch) lets the reverse emitter-base voltage of Q1 reach 2.12 to 2.75 V, so model_s21_min, bias_q1 and edge_reverse_eb fail on them.
 
 `make iip3` sweeps the two tones from -50 to -30 dBm at tt on the schematic, fits the slopes of the tones and of the third-order products against the input power, and writes the record to doc/iip3.rst. It is not run in CI. In the record made at commit 5c8e96b19720, the products rise over the whole sweep with a slope of 2.60, outside 3 +/- 0.3, because the gain has compressed by 3.9 dB at -30 dBm, so the record says FAILED. The intercept at -45 dBm is -24.56 dBm on the schematic. The same file traces the products to the gain stage and records three attempts to raise the intercept, the best of which reaches -20.6 dBm on the schematic.
 
-The hohband configuration ends SIGNOFF OPEN, with bias_q2_mismatch as its only failing row. The open items are listed in `signoff/pending`, which `make test` prints.
+The hohband configuration ends SIGNOFF OPEN, with bias_q2_mismatch (a tool item), edge_n1 and noise_figure_in_chip as its failing rows, each on the pending list with its figure and attempts. The open items are listed in `signoff/pending`, which `make test` prints.
 
 ## Layout
 
 ![hohband_core](doc/hohband_core.png)
 
-The core is 300 x 300 um. The decoupling array lines the top edge, the input stage sits on the left with RFIN and the emitter pin on the left edge, the gain stage in the middle and the output stage on the right with c3 and RFOUT on the right edge, and the bias mirror along the bottom edge with IBIAS and the trim pins. The coil pins n1 and peak1 leave at the bottom edge and n2 and peak2 at the right edge, all on TopMetal2. doc/hohband_core.png is drawn from the GDS by `make layout-png` (layout/plot.py).
+The core is 300 x 364 um. The decoupling array lines the top edge, the input stage sits on the left with RFIN, the coil pins emit and ret and the ground pin VSSRF on the left edge, and Cdeg, the emitter clamps, Rdeg, the bleed and the tie in a row above Cin and Cb1, the gain stage in the middle and the output stage on the right with c3 and RFOUT on the right edge, and the bias mirror along the bottom edge with IBIAS and the trim pins. The coil pins n1 and peak1 leave at the bottom edge and n2 and peak2 at the right edge, all on TopMetal2. doc/hohband_core.png is drawn from the GDS by `make layout-png` (layout/plot.py).
 
 ## Use
 
@@ -89,6 +98,7 @@ make crossings     # every bench once at the six crossings, tabulated in doc/cro
 make kit-rules     # LU.b and the wide-metal spacing rules measured on build/gds/hohband_core.gds
 make touchstone    # the whole amplifier with its noise parameters, build/touchstone/hohband_CORNER.s2p
 make model-sweeps  # the model over the band and temperature, doc/model_sweeps.rst and its two plots
+make resistance    # sparam and noise at tt and slow_hot on the core extracted with wire resistance, recorded in doc/resistance.rst (not run in CI)
 make iip3          # two tones from -50 to -30 dBm at tt on the schematic, fitted and recorded in doc/iip3.rst (not run in CI)
 ```
 
