@@ -9,7 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "sweeps"))
 
-from tables import simple_table  # noqa: E402
+from tables import limit_text, simple_table, unit_of  # noqa: E402
 
 
 class CrossingError(Exception):
@@ -34,16 +34,6 @@ def read_config(path, locked=False):
 def own_corners(path):
     with open(ROOT / path, "rb") as handle:
         return tomllib.load(handle).get("corner", [])
-
-
-def limit_text(row):
-    unit = unit_of(row)
-    parts = []
-    if "min" in row:
-        parts.append(f"{row['min']:g}{unit} or more")
-    if "max" in row:
-        parts.append(f"{row['max']:g}{unit} or less")
-    return ", ".join(parts)
 
 
 def is_met(row, value):
@@ -159,10 +149,6 @@ def collect(config, runs):
 
 def binding_everywhere(row):
     return "corners" not in row and not row.get("stretch")
-
-
-def unit_of(row):
-    return f" {row['unit']}" if row.get("unit") else ""
 
 
 def held_at(row):

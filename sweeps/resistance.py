@@ -9,7 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "sweeps"))
 
-from tables import simple_table  # noqa: E402
+from tables import limit_text, simple_table  # noqa: E402
 
 BENCHES = ["sparam", "noise"]
 CORNERS = ["tt", "slow_hot"]
@@ -65,16 +65,6 @@ def read_status(path):
             raise RecordError(f"{path}: cannot read the line '{line}'")
         status[cells[0].strip().replace("\x00", "|")] = cells[-1].strip()
     return status
-
-
-def limit_text(row):
-    unit = f" {row['unit']}" if row.get("unit") else ""
-    parts = []
-    if "min" in row:
-        parts.append(f"{row['min']:g}{unit} or more")
-    if "max" in row:
-        parts.append(f"{row['max']:g}{unit} or less")
-    return ", ".join(parts)
 
 
 def collect(config, runs):
