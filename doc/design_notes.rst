@@ -70,18 +70,18 @@ Q2 merged in the extracted netlist
 Wiring of the drawn core
    The wiring capacitance of the RF nets, summed by ``make wiring`` from the extracted netlist of ``signoff run signoff/hohband.toml``, is given below beside the estimates that the schematic carried before the core was drawn. The estimates of RFIN and RFOUT include the bottom plates of Cin and Cout. Each figure counts every capacitor on the net, including those to other signal nets.
 
-   ======  ==============  ==============
-   net     estimate (fF)   extracted (fF)
-   ======  ==============  ==============
-   RFIN    52              44.1
-   emit    10              44.4
-   n1      15              29.4
-   n2      15              41.7
-   c3      20              36.4
-   RFOUT   32              32.6
-   ======  ==============  ==============
+   ======  ==============  ==============  ==============
+   net     estimate (fF)   extracted (fF)  in the chip (fF)
+   ======  ==============  ==============  ==============
+   RFIN    52              44.1            44.5
+   emit    10              44.4            84.0
+   n1      15              29.4            29.8
+   n2      15              41.7            32.5
+   c3      20              36.4            35.9
+   RFOUT   32              32.6            32.6
+   ======  ==============  ==============  ==============
 
-   About 15 fF of the emitter node is to the base of Q1, which is grounded by Cb1, and 8 fF is the fringe of Cin's top plate. The core is 300 x 300 um (90,000 um2), of which the cap_cmim plates take 39,400 um2 (44%).
+   The extracted column is the core before the chip's setting, as this note gave it at commit 3ffb217, and the last column the core of commit 524f9b5, with the clamps, the straps of the wiring budget and Cc2 of 1 pF. About 15 fF of the emitter node was to the base of Q1, which is grounded by Cb1, and 8 fF the fringe of Cin's top plate. The clamps' wiring adds 11 fF to VSSRF and the straps 17 fF, mostly to the base of Q1 (see Capacitance of the straps). The core is 300 x 364 um (109,200 um2), of which the cap_cmim plates take 40,100 um2 (37%). The row of Cdeg, the clamps, Rdeg, the bleed and the tie above Cin and Cb1 made it 64 um taller than the plan's 300 x 300 um.
 
 Resistance of the input stage's wiring
    The sign-off extracts capacitance only. The core extracted with resistance as well gave Ic1 of 0.823 mA at tt against 0.739 mA, and a noise figure 0.5 dB higher at slow_hot, because the emitter and base paths of Qr1 carry resistance that their copies on the side of Q1 do not, and the rails of the Q1 array add to rb and re. ``make wiring-budget``, run by ``make test``, measures the drawn wiring of the input stage on build/gds/hohband_core.gds and holds it to the budget below.
@@ -149,7 +149,7 @@ Noise figure in the chip
    With every coil at a Q of 8 in place of 10, the noise figure at slow_hot is 5.33 dB and at tt 3.94 dB (``signoff sim signoff/hohband.toml noise --corner slow_hot,tt --samples 0`` with q=8 as the coil model's default).
 
 Wire resistance record
-   ``make resistance`` at commit 524f9b5 (doc/resistance.rst) meets the bias rows and every in-band row but the noise figure, 5.87 dB at slow_hot against 5.5 dB. A .noise run at 6.1 GHz on the same netlist at slow_hot gives 11% of the output noise to wire resistors, 6.9% of it to one resistor of 9.4 ohm on the base net of Q1 and 1.4% to one of 11.5 ohm on the base net of Q2. In that netlist every npn13G2 terminal of a net sits on one node, which Magic's resistance extraction puts where Rb1 (and Rb2) meets the net, so the whole base wiring from Rb1 to Cb1 lies in series with every base of Q1, although its far part carries only the base current. The drawn metal gives 1.07 to 2.53 ohm from each base to Cb1 (``make wiring-budget``). Metal3 on the base rails and a via stack on the base bus three times taller moved the noise figure by under 0.02 dB in that extraction (``signoff sim sweeps/resistance.toml noise --corner slow_hot --samples 0`` on each variant). The record therefore overstates the base resistance of Q1, by an amount that this extraction cannot tell.
+   ``make resistance`` at commit 524f9b5 (doc/resistance.rst) meets the bias rows and every in-band row but the noise figure, 5.87 dB at slow_hot against 5.5 dB. A .noise run at 6.1 GHz on the same netlist at slow_hot gives 11% of the output noise to wire resistors, 6.9% of it to one resistor of 9.4 ohm on the base net of Q1 and 1.4% to one of 11.5 ohm on the base net of Q2. In that netlist every npn13G2 terminal of a net sits on one node, which Magic's resistance extraction puts where Rb1 (and Rb2) meets the net, so the whole base wiring from Rb1 to Cb1 lies in series with every base of Q1, although its far part carries only the base current. The drawn metal gives 1.07 to 2.53 ohm from each base to Cb1 (``make wiring-budget``). Metal3 on the base rails and a via stack on the base bus three times taller moved the noise figure by under 0.02 dB in that extraction (``signoff sim sweeps/resistance.toml noise --corner slow_hot --samples 0`` on each variant). In the same netlist with that resistor and its twin on the base net of Q2 set to 1 ohm, about the drawn figure, the noise figure at slow_hot is 5.46 dB (ngspice on the record's own deck). The record therefore overstates the base resistance of Q1 and Q2, and the rest of the wiring costs about 0.2 dB over the run with capacitance only.
 
 Simulation
 ----------

@@ -123,7 +123,7 @@ A review of the drawn core found the chip around the block kinder in the benches
      - The benches first planned did not fit CI in 30 minutes, because the transient benches stepped 10 ps for 770 ns on the extracted core.
      - serious
      - pulse takes steps of up to 150 ps, and under 6 ps only from 746 to 756 ns around the pulse. The edge bench starts from the operating point. Every row stays on the capacitance extraction, and make resistance records the run with resistance outside CI.
-     - make test took 18.5 minutes on this machine (8 cores) at commit 524f9b5, and .ci/run on a clean clone is timed at each hand-in.
+     - .ci/run on a clean clone beside the shared folder took 17 minutes 8 seconds on this machine (8 cores) at commit 743185c.
    * - 24
      - Wire resistance moved the bias and the noise: the core extracted with resistance as well gave Ic1 of 0.823 mA at tt and a noise figure of 5.53 dB at slow_hot.
      - serious
