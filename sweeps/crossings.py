@@ -9,26 +9,12 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "sweeps"))
 
+from config import read_config  # noqa: E402
 from tables import limit_text, simple_table, unit_of  # noqa: E402
 
 
 class CrossingError(Exception):
     pass
-
-
-def read_config(path, locked=False):
-    with open(ROOT / path, "rb") as handle:
-        config = tomllib.load(handle)
-    is_locked = locked or path.endswith(".limits.toml")
-    rows, benches = [], []
-    includes = config.get("include", [])
-    for included in [includes] if isinstance(includes, str) else includes:
-        more_rows, more_benches = read_config(included, is_locked)
-        rows += more_rows
-        benches += more_benches
-    rows += [dict(spec, locked=is_locked) for spec in config.get("spec", [])]
-    benches += [bench["name"] for bench in config.get("bench", [])]
-    return rows, benches
 
 
 def own_corners(path):

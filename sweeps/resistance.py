@@ -9,6 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "sweeps"))
 
+from config import read_config  # noqa: E402
 from tables import limit_text, simple_table  # noqa: E402
 
 BENCHES = ["sparam", "noise"]
@@ -21,14 +22,7 @@ class RecordError(Exception):
 
 def read_rows(path):
     """The rows of a configuration and of everything it includes, by name."""
-    with open(ROOT / path, "rb") as handle:
-        config = tomllib.load(handle)
-    rows = {}
-    includes = config.get("include", [])
-    for included in [includes] if isinstance(includes, str) else includes:
-        rows.update(read_rows(included))
-    rows.update({row["name"]: row for row in config.get("spec", [])})
-    return rows
+    return {row["name"]: row for row in read_config(path)[0]}
 
 
 def read_values(path):

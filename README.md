@@ -114,7 +114,7 @@ The benches name no device or node inside hohband_core, so they run unchanged on
 | layout | hohband_core.py, the klayout.db script that draws hohband_core with the blocks as subcells, kit_rules.py, the project's own measurement of LU.b and the wide-metal spacing rules, wiring.py, which sums the extracted wiring capacitance of chosen nets and measures the resistance of drawn wiring, and plot.py, which draws the picture of the core |
 | benches | plain ngspice testbenches (sparam, noise, supply, pulse, iip3, antenna, coil, edge) around a shared fixture of package, ground bonds, reference, trim pins, pad and mixer load, the noise-shares deck and the two-tone sweep deck |
 | model | the behavioural model: noisy two-ports and Touchstone files (twoport.py), the cascade and its band figures (amplifier.py), the command bench (bench.py), the read-back of the Touchstone files (touchstone.py) and the datasheet's sweeps (sweeps.py) |
-| sweeps | the configurations of the runs that make targets take outside the sign-off (the noise shares, the two-tone sweep, the six crossings, the model's fine sweeps and the core extracted with wire resistance), the grouping script of the noise shares, the fit of the two-tone sweep and the generators of doc/crossings.rst and doc/resistance.rst |
+| sweeps | the configurations of the runs that make targets take outside the sign-off (the noise shares, the two-tone sweep, the six crossings, the model's fine sweeps and the core extracted with wire resistance), the grouping script of the noise shares, the fit of the two-tone sweep, the generators of doc/crossings.rst and doc/resistance.rst, and the reading of a configuration's rows and the wording of their limits that those share |
 | signoff | the sign-off configurations of the amplifier and of the drawn core, the locked limits (copied unchanged) and the pending list |
 | tests | known-answer tests of the figures that the benches compute, run on the benches as they are with simple circuits from tests/cases in place of the amplifier and compared with a nodal analysis of the same circuits in the fixture (tests/circuit.py), of the grouping of the noise shares, of the fit of the two-tone sweep, of the crossings table, of the wiring sums, of the kit-rule measurement and the wire resistance on small layouts that tests/cases writes at test time, and of the model (a two-stage cascade against the Friis formula, attenuators whose noise figure equals their loss, a correlated two-port against ngspice, garbled Touchstone files); tests/faults holds the planted faults |
 | doc | the datasheet, design notes, the design review table, the crossings table, the two-tone record, the model's sweeps and the pictures of the layout and of the model's curves |
