@@ -805,7 +805,7 @@ def draw_input(layout):
     # emitter clamps in a column at the left ring, the emit side on a metal3 column to their left
     # and vssrf on one to their right
     x0, first = 7.0, 104.0
-    clamps = [parts[name] for name in ('xcln1', 'xclp1', 'xclp2', 'xclp3', 'xclp4')]
+    clamps = named(parts, 'xcl')
     ys = [first + index * HBT_PITCH[1] for index in range(len(clamps))]
     for device, y in zip(clamps, ys):
         block.device('npn13G2', {'Nx': int(device['params']['Nx'])}, x0, y)
