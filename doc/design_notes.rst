@@ -105,6 +105,9 @@ Resistance of the input stage's wiring
 
    The first drawing of the new input stage had the emitters at 1.47 ohm in parallel and up to 5.20 ohm each, the bases at 1.09 ohm in parallel, and 1.2 ohm of imbalance, because the Metal3 rails of the Q1 array were about 2.8 ohm from end to end and fed Cin from one end through a 3 um Metal4 column. Each Q1 emitter rail is now stacked from Metal3 to Metal5 and up to TopMetal1 over 10 um at each end, the right ends join a TopMetal1 strap back to Cin's top plate above the array, each reference emitter rail is strapped on Metal3 and Metal4 into the remit column, the base bus carries Metal3 as well, and Rer1's top contact has Via1 across its whole width. The budget is held with typical figures. The PDK's extraction rules for Magic give Via1 to Via4 20 ohm per cut in the high-resistance corner, where the figures rise by 1.5 to 2 times.
 
+Metal5 of VSSRF
+   The first drawing of the new input stage joined the bottom plates of Cb1 and Cdeg to the clamps and the vssrf pin with one Metal5 sheet 65 um wide, and the kit's DRC refused it (Slt.c.M5, Metal5 wider than 30 um needs slits). The sheet became three strips under 30 um that form a ring around the clamps and resistors, and DRC passes.
+
 Capacitance of the straps
    The straps load the emitter node, which the sign-off's extraction sees while it leaves out the resistance they remove. The emitter node carried 67.0 fF of extracted wiring before the straps and the noise figure at slow_hot was 5.20 dB (``signoff run signoff/hohband.toml``). A first strapping with TopMetal1 along the whole of both Q1 rails and Metal3 on the base rails, 0.32 um from the emitter rails, took it to 94.5 fF, 32.4 fF of it to the base, and the noise figure to 5.27 dB. Without the base straps (the base bus alone carries Metal3, 0.93 ohm in parallel), with TopMetal1 only at the rail ends, and with VSSRF's Metal5 moved off the clamps' emitter column, the node carries 84.0 fF and the noise figure is 5.26 dB (``signoff sim signoff/hohband.toml noise --corner slow_hot``). Retuning LE for the added capacitance did not recover it (next section).
 
@@ -135,10 +138,10 @@ Collector of Q1 on a falling edge
    None meets the row, and each emitter on n1 costs noise figure, so the circuit has none. With the clamps as built, edges of 1 V keep n1 at -0.47 V or above at the three corners, 1.5 V gives -0.65 V and 2 V gives -0.79 V. The datasheet states the pad clamp that the core needs, and the row stays on the pending list.
 
 Edges on the drawn core
-   On the extracted core, the edge bench gives a peak reverse emitter-base voltage of Q1 of 0.68 V at tt, 0.90 V at slow_hot, 0.46 V at fast_cold, 0.82 V at slow_cold and 0.55 V at fast_hot, each after the negative step, and n1 falls to -1.14, -1.16, -1.12, -1.21 and -1.04 V (``signoff sim signoff/hohband.toml edge --corner tt,slow_hot,fast_cold,slow_cold,fast_hot --samples 0``). The rows take tt, slow_hot and fast_cold.
+   On the extracted core, the edge bench gives a peak reverse emitter-base voltage of Q1 of 0.68 V at tt, 0.90 V at slow_hot, 0.46 V at fast_cold, 0.82 V at slow_cold and 0.55 V at fast_hot, each after the negative step, and n1 falls to -1.14, -1.16, -1.12, -1.21 and -1.04 V (``signoff sim signoff/hohband.toml edge --corner tt,slow_hot,fast_cold,slow_cold,fast_hot --samples 0`` on the layout of commit 524f9b5). The rows take tt, slow_hot and fast_cold.
 
 Noise figure in the chip
-   The row noise_figure_in_chip holds the noise figure at slow_hot in the packaged fixture at 5.2 dB, a margin below the specification's 5.5 dB. The drawn core with the package, the new coil model, Rdeg, the bleed and the clamps gave 5.20 dB before the straps of the wiring budget and 5.27 dB after the first strapping. Each attempt below is on the extracted core at slow_hot.
+   The row noise_figure_in_chip holds the noise figure at slow_hot in the packaged fixture at 5.2 dB, a margin below the specification's 5.5 dB. The drawn core with the package, the new coil model, Rdeg, the bleed and the clamps gave 5.20 dB before the straps of the wiring budget and 5.27 dB after the first strapping. Each attempt below is on the extracted core at slow_hot, with ``signoff sim signoff/hohband.toml noise --corner slow_hot --samples 0`` on the variant; the layout of commit 524f9b5 is the third.
 
    #. LE of 4.0, 4.3 and 4.6 nH in place of 5 nH, for the 27 fF that the first strapping added to the emitter node: 5.29, 5.26 and 5.26 dB. S11 at fast_cold stayed at -10.0 dB.
    #. The base straps left out: 5.25 dB, with the Q1 bases at 0.93 ohm in parallel.
@@ -146,13 +149,16 @@ Noise figure in the chip
 
    None meets the row, and the straps that the wiring budget needs cost about 0.05 dB in a run that sees their capacitance and not the resistance they remove. The row stays on the pending list. ``make resistance`` records the noise figure on the core extracted with resistance as well.
 
-   With every coil at a Q of 8 in place of 10, the noise figure at slow_hot is 5.33 dB and at tt 3.94 dB (``signoff sim signoff/hohband.toml noise --corner slow_hot,tt --samples 0`` with q=8 as the coil model's default).
+   With every coil at a Q of 8 in place of 10, the noise figure at slow_hot is 5.33 dB and at tt 3.94 dB (``signoff sim signoff/hohband.toml noise --corner slow_hot,tt --samples 0`` on the layout of commit 524f9b5, with q=8 as the coil model's default).
 
 Wire resistance record
    ``make resistance`` at commit 524f9b5 (doc/resistance.rst) meets the bias rows and every in-band row but the noise figure, 5.87 dB at slow_hot against 5.5 dB. A .noise run at 6.1 GHz on the same netlist at slow_hot gives 11% of the output noise to wire resistors, 6.9% of it to one resistor of 9.4 ohm on the base net of Q1 and 1.4% to one of 11.5 ohm on the base net of Q2. In that netlist every npn13G2 terminal of a net sits on one node, which Magic's resistance extraction puts where Rb1 (and Rb2) meets the net, so the whole base wiring from Rb1 to Cb1 lies in series with every base of Q1, although its far part carries only the base current. The drawn metal gives 1.07 to 2.53 ohm from each base to Cb1 (``make wiring-budget``). Metal3 on the base rails and a via stack on the base bus three times taller moved the noise figure by under 0.02 dB in that extraction (``signoff sim sweeps/resistance.toml noise --corner slow_hot --samples 0`` on each variant). In the same netlist with that resistor and its twin on the base net of Q2 set to 1 ohm, about the drawn figure, the noise figure at slow_hot is 5.46 dB (ngspice on the record's own deck). The record therefore overstates the base resistance of Q1 and Q2, and the rest of the wiring costs about 0.2 dB over the run with capacitance only.
 
 Simulation
 ----------
+
+Parallel drawings of the core
+   One ``make test`` lost two of the sign-off's fault builds, which draw the core side by side, with ``FileNotFoundError`` on /tmp/rfcmim_code_pre.py and /tmp/bondpad_code_pre.py. The kit's PCell loader writes each preprocessed module under one fixed name in the temporary folder and deletes it after loading, so one drawing can delete the file that another is about to load. ``make layout`` now gives each drawing a temporary folder of its own, and the faults have been built cleanly since.
 
 Noise of the kit's poly resistors
    ngspice names the total noise of an OSDI resistor (r3_cmc) ``onoise_total_n.X.nr1``. That vector cannot be used in an expression, and its value is the input-referred body noise, not the device total. The noise bench adds the squares of the body and end-contact thermal parts, which are addressed in double quotes.
