@@ -11,13 +11,14 @@ empty :=
 space := $(empty) $(empty)
 comma := ,
 IIP3_SWEEP := $(SIGNOFF) sim sweeps/schematic.toml iip3_sweep --corner tt --schematic --samples 0
+COMPRESSION_SWEEP := $(SIGNOFF) sim sweeps/compression.toml compression_sweep --corner tt --samples 0
 CROSSINGS := slow_cold_hivdd fast_hot_lovdd slow_fastrc_hot slow_fastrc_cold fast_slowrc_hot fast_slowrc_cold
 
 KLAYOUT ?= klayout
 PDK_ROOT ?= /opt/pdk
 
 .PHONY: all typical test unit signoff bias-spread pending layout layout-png wiring wiring-budget noise-shares kit-rules \
-	crossings touchstone model-sweeps iip3 resistance
+	crossings touchstone model-sweeps iip3 resistance compression
 
 all: typical
 
@@ -142,3 +143,12 @@ iip3: $(PYTHON)
 	$(IIP3_SWEEP) --out build/iip3; \
 	$(PYTHON) sweeps/iip3.py build/iip3/spec/iip3_sweep/tt doc/iip3.rst --commit $$commit \
 	    --date $$(date -u +%Y-%m-%d) --command "$(IIP3_SWEEP)"
+
+# one tone from -45 to -22.5 dBm against -62 dBm at tt on the extracted core, recorded in doc/compression.rst
+# A point below its budget or a sweep that never reaches 1 dB of compression is written into the record and
+# the target still exits 0. A run or a window that cannot be read stops it before the record is written.
+compression: layout $(PYTHON)
+	@set -e; commit=$$(git describe --always --dirty --abbrev=12); \
+	$(COMPRESSION_SWEEP) --out build/compression; \
+	$(PYTHON) sweeps/compression.py build/compression/spec/compression_sweep/tt doc/compression.rst --commit $$commit \
+	    --date $$(date -u +%Y-%m-%d) --command "$(COMPRESSION_SWEEP)"

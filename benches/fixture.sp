@@ -7,6 +7,10 @@
 
 xdut rfin rfout vdd vss vssrf ibias trim2 trim1 trim0 hohband
 
+* One mismatch sample at fast_hot lost its operating point with the default gmin (the HBT self-heating
+* got a NaN temperature and the transient fallback failed), while 1e-14 S beside each junction finds it.
+.option gmin=1e-14
+
 * package, reference and trim pins, shared with the model's decks
 .include benches/chip.sp
 

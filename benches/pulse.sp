@@ -2,17 +2,19 @@ hohband power-up, quiet window and pulse response
 .include benches/fixture.sp
 
 * supply, reference and trim pins ramp together over 100 ns
-vsup sup 0 pwl(0 0 100n {vdd})
-iref vss irefpin pwl(0 0 100n {iref})
+* The transient starts from each ramp's value at 0, while the ac run below takes the dc values.
+vsup sup 0 dc {vdd} pwl(0 0 100n {vdd})
+iref vss irefpin dc {iref} pwl(0 0 100n {iref})
 viref irefpin ibias 0
-vtrim2 trimsrc2 vss pwl(0 0 100n {vdd*floor(trim/4)})
-vtrim1 trimsrc1 vss pwl(0 0 100n {vdd*(floor(trim/2)-2*floor(trim/4))})
-vtrim0 trimsrc0 vss pwl(0 0 100n {vdd*(trim-2*floor(trim/2))})
+vtrim2 trimsrc2 vss dc {vdd*floor(trim/4)} pwl(0 0 100n {vdd*floor(trim/4)})
+vtrim1 trimsrc1 vss dc {vdd*(floor(trim/2)-2*floor(trim/4))} pwl(0 0 100n {vdd*(floor(trim/2)-2*floor(trim/4))})
+vtrim0 trimsrc0 vss dc {vdd*(trim-2*floor(trim/2))} pwl(0 0 100n {vdd*(trim-2*floor(trim/2))})
 
 * gaussian pulse at 4.6 GHz, 3 GHz wide at -10 dB as uwb bandwidth is defined (sigma 161 ps),
 * 1 mV incident peak at 750 ns
 bsrc src 0 v = 2m*exp(-0.5*((time-750n)/161p)^2)*cos(2*pi*4.6g*(time-750n))
-rsrc src rfin 50
+vlinear src srclinear dc 0 ac 2
+rsrc srclinear rfin 50
 rload rfout vss 50
 
 * steps of up to 150 ps, and under 6 ps from 746 to 756 ns around the pulse
@@ -59,6 +61,30 @@ meas tran pulse_peak max absout from=740n to=770n
 let quiet_db = db(quiet_peak/pulse_peak)
 let gain_db = db(pulse_peak/1m)
 print gain_db power_mw quiet_db settle_ns
+
+* the same pulse through S21 at the settled operating point, taken as linear
+* The pulse's spectrum is summed from 0.1 to 9.6 GHz in 50 MHz steps, so its response repeats every
+* 20 ns, and the peak is searched from 0.5 ns before to 3 ns after the pulse's centre in 2 ps steps.
+* Its gap to gain_db shows compression, while the gap between gain_db and S21 at 4.6 GHz is linear.
+ac lin 191 0.1g 9.6g
+let response = v(rfout) - v(vss)
+let f = real(frequency)
+let df = f[1] - f[0]
+let sigma = 161p
+let spectrum = 1m*sigma*sqrt(2*pi)/2*(exp(-2*pi*pi*sigma*sigma*(f - 4.6g)^2) + exp(-2*pi*pi*sigma*sigma*(f + 4.6g)^2))
+let product = response*spectrum
+let linear_peak = 0
+let t = -0.5n
+while t < 3n
+  let sample = abs(2*df*length(f)*mean(real(product*exp(j(2*pi*f*t)))))
+  if sample > linear_peak
+    let linear_peak = sample
+  end
+  let t = t + 2p
+end
+let linear_gain_db = db(linear_peak/1m)
+let gain_gap_db = linear_gain_db - tran1.gain_db
+print linear_gain_db gain_gap_db
 
 * quiet window with the ground bonds coupled by 0.3
 * Each setting powers up again and stops before the pulse, and its quiet peak is taken against

@@ -154,11 +154,37 @@ Noise figure in the chip
 Wire resistance record
    ``make resistance`` at commit 524f9b5 (doc/resistance.rst) meets the bias rows and every in-band row but the noise figure, 5.87 dB at slow_hot against 5.5 dB. A .noise run at 6.1 GHz on the same netlist at slow_hot gives 11% of the output noise to wire resistors, 6.9% of it to one resistor of 9.4 ohm on the base net of Q1 and 1.4% to one of 11.5 ohm on the base net of Q2. In that netlist every npn13G2 terminal of a net sits on one node, which Magic's resistance extraction puts where Rb1 (and Rb2) meets the net, so the whole base wiring from Rb1 to Cb1 lies in series with every base of Q1, although its far part carries only the base current. The drawn metal gives 1.07 to 2.53 ohm from each base to Cb1 (``make wiring-budget``). Metal3 on the base rails and a via stack on the base bus three times taller moved the noise figure by under 0.02 dB in that extraction (``signoff sim sweeps/resistance.toml noise --corner slow_hot --samples 0`` on each variant). In the same netlist with that resistor and its twin on the base net of Q2 set to 1 ohm, about the drawn figure, the noise figure at slow_hot is 5.46 dB (ngspice on the record's own deck). The record therefore overstates the base resistance of Q1 and Q2, and the rest of the wiring costs about 0.2 dB over the run with capacitance only.
 
+Linearity of the full-gain mode
+-------------------------------
+
+The notes in this section come from scratch copies of the cells, simulated with ``signoff sim`` through a copy of signoff/hohband.toml whose ``schematic`` key points at them, on the schematic in the packaged fixture, unless a note names the extracted core. The cells of commit 0c11958 give an intercept of -23.94 dBm at tt, a noise figure of 4.78 dB and a flatness of 1.49 dB at slow_hot, and 1.14 dB of compression at -32 dBm at tt on the schematic.
+
+Q2 at 2 mA with one reference
+   The mirror's output for Q2 stays at 0.5 mA, and Qr2 becomes one instance at the density of the four instances of Q2 (1:4), because a second output of 0.5 mA would need 40 more PMOS units and a fourth row in the bias block. With 4 ohm of the emitter resistance unbypassed and 50 mV of DC drop, the intercept at tt rose to -20.30 dBm, but the spread of Ic2 over 30 mismatch samples at tt was 4.04% against 4%, since one reference instance carries its full 10% area spread. The emitter's DC drop is now 62 mV (8 ohm unbypassed and 23 ohm bypassed), which gives 3.70% and leaves the PMOS output for i2 0.105 V of headroom at slow_cold (0.149 V before).
+
+Tilt from a low R2
+   R2 of 54 ohm, which lowers the 20 MHz products that the output stage mixes back onto the tones, tilted the band down. The flatness at slow_hot rose from 1.49 to 1.95 dB (22.48 dB at 3.1 GHz, 20.53 dB at 6.1 GHz), while a larger LP of 12 and 14 nH moved it by under 0.1 dB. With R2 of 108 ohm, which drops about as much at 2 mA as 216 ohm did at 1 mA, the flatness is 1.47 dB and the intercept -19.52 dBm against -19.49 dBm with 54 ohm.
+
+Unbypassed resistance and noise
+   12 ohm unbypassed (19 ohm bypassed) gave -18.62 dBm at tt, but 4.80 dB at slow_hot and a flatness of 2.02 dB there. 8 ohm gives -19.52 dBm and 4.78 dB, the noise figure of the cells before the change.
+
+On the extracted core
+   The drawn change gives an intercept of -16.78 dBm at tt, 0.25 dB of compression at -32 dBm at tt, 11.37 mW at tt and a noise figure of 5.18 dB at slow_hot, against 5.26 dB before (``signoff sim signoff/hohband.toml iip3 compression pulse --corner tt --samples 0`` and ``signoff sim signoff/hohband.toml noise --corner slow_hot --samples 0``). Ic2 runs from 1.77 mA at slow_cold to 1.98 mA at fast_cold, so bias_q2 is 1.9 mA within 10%.
+
+Decimal slip in Ce2 after the change
+   With 8 ohm of Q2's degeneration always in place, a Ce2 of 3.8 um square costs the extracted core only about 2.8 dB of gain at slow_hot, and the model's S21 there stays at 13.62 dB, above the 12 dB of model_s21_min. The band tilts down instead, to a model flatness of 3.47 dB, and the model's noise figure rises to 5.83 dB (``signoff sim signoff/hohband.toml model --corner slow_hot --samples 0`` on a copy with the fault's patch). The fault is therefore caught by model_s21_flatness.
+
+Step and tolerance of the compression bench
+   With ngspice's default reltol, the compression at -32 dBm moved by up to 0.017 dB between time steps of 1.25 to 10 ps. With reltol of 1e-4, 5 ps is within 0.001 dB of 1.25 ps at no extra cost, so the bench uses both. Its window opens 25 ns after the tone starts, when the bias shift that the tone rectifies has settled to within 0.01 dB. The sweep opens its window at 40 ns, since at -22.5 dBm a window opening at 25 ns was still 0.033 dB off.
+
 Simulation
 ----------
 
 Parallel drawings of the core
    One ``make test`` lost two of the sign-off's fault builds, which draw the core side by side, with ``FileNotFoundError`` on /tmp/rfcmim_code_pre.py and /tmp/bondpad_code_pre.py. The kit's PCell loader writes each preprocessed module under one fixed name in the temporary folder and deletes it after loading, so one drawing can delete the file that another is about to load. ``make layout`` now gives each drawing a temporary folder of its own, and the faults have been built cleanly since.
+
+Operating point of one mismatch sample
+   With Q2 at 2 mA, the noise bench lost the operating point of one of the 30 mismatch samples at fast_hot (seed 18) in ``make test``: Newton from the initial guess gave the HBT self-heating a NaN temperature, dynamic gmin stepping did not recover, and the transient fallback stopped with a time step too small, after five minutes. The same deck converged with ``.option gmin=1e-14`` and with ``option noopiter`` before ``op``, both to the same noise figure. noopiter made a test case with no operating point run for ten minutes instead of failing at once, so the fixture sets gmin to 1e-14 for every bench, and the 30 samples at fast_hot give the same figures as before.
 
 Noise of the kit's poly resistors
    ngspice names the total noise of an OSDI resistor (r3_cmc) ``onoise_total_n.X.nr1``. That vector cannot be used in an expression, and its value is the input-referred body noise, not the device total. The noise bench adds the squares of the body and end-contact thermal parts, which are addressed in double quotes.
@@ -190,7 +216,7 @@ The gain stage alone
    Driven alone between 50 ohm ports, the gain stage reflects more than it receives. Its S11 is above 0 dB across the band at every corner, up to +0.12 dB at fast_cold (stage_gain.s2p of ``make model-sweeps`` at commit 7def497, extracted), because Ce2 makes the emitter of Q2 capacitive, which turns into a negative resistance at its base. In the amplifier the base sees n1, which R1 and the output of Q1 hold near 400 ohm, and K stays above 44 and B1 above 0.008 from 0.1 to 20 GHz at every corner, with a quiet output window after power-up (``signoff run signoff/hohband.toml`` at commit 74f5f34, extracted). The stage must not be driven alone from a low-loss source.
 
 Pulse gain against S21
-   The pulse bench's gain at tt is 20.35 dB, 0.53 dB below the S21 of 20.88 dB at 4.6 GHz, against the 0.5 dB that the review table asks for to show that the pulse is not compressed. The model bench passes the same Gaussian through the S21 of the whole amplifier, taken as linear, and gets 20.29 dB at tt (``signoff sim signoff/hohband.toml model --corner tt``, figure transistor_linear_pulse_gain_db). The gap is therefore linear. With the phase of S21 left out the pulse gain is 20.61 dB, so about 0.27 dB comes from the fall of S21 across the pulse's spectrum and 0.32 dB from the spread of its group delay.
+   The pulse bench's gain at tt is 20.35 dB, 0.53 dB below the S21 of 20.88 dB at 4.6 GHz, against the 0.5 dB that the review table asks for to show that the pulse is not compressed. The model bench passes the same Gaussian through the S21 of the whole amplifier, taken as linear, and gets 20.29 dB at tt (``signoff sim signoff/hohband.toml model --corner tt``, figure transistor_linear_pulse_gain_db). The gap is therefore linear. With the phase of S21 left out the pulse gain is 20.61 dB, so about 0.27 dB comes from the fall of S21 across the pulse's spectrum and 0.32 dB from the spread of its group delay. The pulse bench now passes the same Gaussian through the S21 of its own run, at the settled operating point, and the row pulse_gain_agreement holds the gap between that linear gain and the pulse gain to 0.5 dB.
 
 Singular matrix in a stage run
    At the crossing slow_cold_hivdd the run of the input stage alone warned of a singular matrix at a floating net of the extracted core (net_160_95_15) before dynamic gmin stepping found the operating point, and the bench took the warning for a failure. Its collector currents equalled those of the whole amplifier to within 1e-8. The bench now fails a run on a singular matrix only when gmin stepping does not clear it, and still on any error, failed stepping or transient operating point.

@@ -5,6 +5,8 @@ The plan was reviewed against the specification before the circuit was built, on
 
 A review of the drawn core found the chip around the block kinder in the benches than it will be (entries 15 to 19), and a second review of the revised plan tried the first fixes in simulation (entries 20 to 23) and found one more with the core extracted with resistance (entry 24). Entries 21 and 22 on the gain step itself come with the step. The fixes brought the input stage its own ground pin, a new coil model, Rdeg with its bypass, a bleed, emitter clamps and a tie between the grounds, but no new loop or block, so they needed no further review. Entries 15 on give the figures of ``make test`` at commit 524f9b5 unless they name another run.
 
+The gain step is a new block, so its plan was reviewed again before it was built (entries 25 to 30). That review simulated a trial step outside the extracted core, on the n1 coil pin in the packaged fixture, with the gain stage already at 2 mA: an sg13_lv NMOS of 12 um (ng 6) with its gate on GAIN, a cap_cmim of 1.93 pF or 0.93 pF from n1 with its bottom plate on the switch side, an rppd of 100 um holding the switch node at VSS, and 2 fF of wiring on that node. GAIN was driven from VSS through 1 kohm. The step is not built, so the last column of these entries names the runs of the review and the rows that will cover each case.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 30 8 26 32
@@ -129,3 +131,36 @@ A review of the drawn core found the chip around the block kinder in the benches
      - serious
      - make wiring-budget measures the resistance of the Q1 and Qr1 paths on the drawn metal and holds it to a budget in make test. The Q1 rails are stacked to Metal5 and to TopMetal1 at both ends with a strap back to Cin, and the reference rails and the base bus carry more metal. make resistance records sparam and noise with resistance at tt and slow_hot.
      - make wiring-budget: Q1 emitters 0.47 ohm in parallel (0.5), bases 0.93 ohm (1), emitter balance 0.67 ohm (1). make resistance (doc/resistance.rst): Ic1 0.781 and 0.751 mA at tt and slow_hot, every in-band row met but the noise figure, 5.87 dB at slow_hot, where the extraction puts every base of Q1 at the far end of Rb1 (design notes, on the pending list).
+   * - 25
+     - The switch's off state puts far more than 5 fF on n1. With the coupling cap of 1.93 pF, n1 sees 23.5 fF (the NMOS 7.9 fF, the bottom plate 9.1 fF, wiring 2 fF, the rest from the rppd), and with 0.93 pF 18.7 fF, since the coupling cap is much larger than the switch node's capacitance and n1 sees nearly all of the latter. The full-gain noise figure at slow_hot on the extracted core rises from 5.18 dB to 5.53 and 5.46 dB, S21 at 4.6 GHz falls by 1.18 dB and the flatness there rises from 2.45 to 2.89 dB. A wider switch is worse (30.0 fF for 24 um). About 0.38 dB per 25 fF holds.
+     - serious
+     - None yet. The planned step cannot meet the 0.1 dB off-state cost, and its cost would take the mismatch noise row at slow_hot above 5.5 dB. Topologies with less capacitance on n1 (a switch whose off state is reverse-biased by VDD, or part of the step moved off n1) are under trial, and the step stays on the pending list until one holds.
+     - review runs, noise at slow_hot on the extracted core with and without the trial step. To be covered by the step's own row on the off-state cost and by noise_figure_in_chip.
+   * - 26
+     - The step spreads more than +/-2 dB over the corners. With 1.93 pF it is 10.21 dB at slow_hot, 11.41 at slow_cold, 13.21 at tt, 13.75 at fast_hot and 15.15 dB at fast_cold, because the channel runs from 45.5 to 77.8 ohm. A 9 um switch gives 8.27 to 13.22 dB. With 0.93 pF (-37 ohm at 4.6 GHz) the spread narrows to 10.19 to 13.97 dB, with 0.19 and 0.03 dB to spare.
+     - serious
+     - The coupling cap is a sized part of the step, near 0.9 pF, and the step is checked at the five corners and the crossings.
+     - review runs, sparam in both modes at the five corners and two crossings. To be covered by the step row at every corner.
+   * - 27
+     - An NMOS with its gate on GAIN gives the low gain when GAIN is high (S21 7.44 dB with GAIN at VDD and 20.65 dB with GAIN at 0 V at tt), the opposite of the pin's definition, and the block has no logic to invert it.
+     - serious
+     - The switch must be off with GAIN high without an inverter, for example with its gate on VDD and its source driven from GAIN, or the pin's sense must change in the plan.
+     - review run, sparam at tt with each GAIN level. To be covered by the step row, which takes GAIN high as the full gain.
+   * - 28
+     - The edge bench stopped converging with the trial step on n1: timestep too small at 6.2 ns at tt in a clamp transistor, and at 13.2 ns at fast_cold even with a 2 ps step.
+     - moderate
+     - The edge bench must run at its three corners with the step in place before the step lands.
+     - review runs of the edge bench with the trial step. To be covered by edge_reverse_eb and edge_n1, which fail when the bench cannot run.
+   * - 29
+     - A schematic check understates the off-state cost. Without wire loads the trial step costs 0.096 dB at slow_hot (4.78 to 4.88 dB), and with the extracted wire loads on the pins 0.326 dB (5.14 to 5.46 dB).
+     - moderate
+     - The off-state cost is taken on the extracted core only.
+     - review runs, noise at slow_hot on the schematic with and without wire loads.
+   * - 30
+     - The 4 V pad edges reach the switch node through n1. In full gain it swings from -0.92 to -1.00 V (the drain junction conducts) up to 1.28 to 1.52 V, above the 1.32 V that an lv device may see across drain and gate, and decays with a time constant of about 105 ns through the rppd.
+     - minor
+     - The hold resistor and the switch node's stress are sized with the step, and the edge bench prints the switch node.
+     - review runs of the edge bench with the trial step.
+
+The same review found these cases held with the trial step: K above 12 and B1 above 0.0023 in low gain at every corner in the three ground settings, down to 0.1 GHz; a low-gain noise figure of 9.45 to 11.95 dB; a low-gain S11 of -8.47 dB or less and flatness of 1.04 dB or less (with 1.93 pF); a low-gain intercept of -9.24 dBm at tt with -40 dBm tones and 0.11 dB of compression at -25 dBm; the pulse gain within 0.006 dB of its settled value 50 ns after GAIN changes in either direction at tt, slow_hot and fast_cold, with glitches of 17 to 32 mV at RFOUT on each GAIN edge, which no row covers.
+

@@ -894,7 +894,7 @@ def draw_gain(layout):
     block.port('in', 'TopMetal1', 0.0, 6.5, cc1[0] + 1.5, 9.0)
     block.rect('Metal5', cc1[0] - 0.6, cc1[1] - 0.6, cc1[2] + 0.6, cc1[3] + 0.6)
 
-    # 2 x 3 array above cc1, the references in the middle row
+    # 2 x 3 array above cc1, the reference in the middle row
     q2, qr2 = named(parts, 'xq2'), named(parts, 'xqr2')
     left, bottom = 15.0, 32.0
     last = left + HBT_PITCH[0]
@@ -923,16 +923,17 @@ def draw_gain(layout):
     block.stack('Metal1', 'Metal5', 5.5, 26.0, 8.5, rows[0] - 3.0)
     block.rect('Metal5', 5.5, cc1[3], 8.5, 26.0)
 
-    # emitter bus up to the top plate of ce2
-    block.rect('Metal3', 8.5, rows[0] - 0.785, 10.5, 57.0)
-    block.stack('Metal3', 'TopMetal1', 8.0, 53.0, 11.0, 57.0)
-    block.rect('TopMetal1', 8.0, 53.0, 11.0, 60.0)
+    # emitter bus up to rs2, whose top end is the emit node under ce2
+    block.rect('Metal3', 8.5, rows[0] - 0.785, 10.5, 49.93)
+    length = resistor(block, parts['xrs2'], 8.5, 50.0)
+    block.stack('Metal1', 'Metal3', 8.5, 49.25, 10.5, 49.93)
+    block.stack('Metal1', 'TopMetal1', 8.5, 50.0 + length + 0.07, 10.5, 52.9)
+    block.rect('TopMetal1', 8.0, 50.0 + length + 0.07, 11.0, 60.0)
 
-    # re2 from the emitter bus to the left ring
-    length = resistor(block, parts['xre2'], 3.2, 32.0)
-    block.rect('Metal1', RING, 31.67, 4.2, 31.93)
-    block.stack('Metal1', 'Metal3', 3.2, 32.0 + length + 0.07, 4.2, 32.0 + length + 0.75)
-    block.rect('Metal3', 3.2, 32.0 + length + 0.07, 10.5, 32.0 + length + 0.75)
+    # re2 from the emit node to the left ring
+    length = resistor(block, parts['xre2'], 3.2, 50.0)
+    block.rect('Metal1', RING, 49.25, 4.2, 49.93)
+    block.rect('Metal1', 3.2, 50.0 + length + 0.07, 10.5, 50.0 + length + 0.75)
 
     # substrate ties below and above the array
     block.device('ptap1', {'w': '14u', 'l': '1u'}, 11.0, 26.5)
@@ -948,12 +949,12 @@ def draw_gain(layout):
     block.rect('TopMetal1', 45.0, 50.2, 48.0, 68.0)
     block.port('out', 'TopMetal1', 45.0, 64.0, block.width, 68.0)
 
-    # rer2 from the reference emitters down to the bottom ring
-    length = resistor(block, parts['xrer2'], 29.5, 25.8)
-    top = 25.8 + length
-    block.rect('Metal1', 29.5, top + 0.07, 30.5, rows[1] + 0.77)
+    # rer2 from the reference emitter down to the bottom ring
+    start = 23.15
+    length = resistor(block, parts['xrer2'], 29.5, start)
+    block.rect('Metal1', 29.5, start + length + 0.07, 30.5, rows[1] + 0.77)
     block.vias(VIAS[0], 29.5, rows[1] - 0.785, 30.5, rows[1] + 0.77)
-    block.rect('Metal1', 29.5, RING, 30.5, 25.8 - 0.07)
+    block.rect('Metal1', 29.5, RING, 30.5, start - 0.07)
 
     # degeneration bypass ce2 at the top left, its bottom plate tied to the left ring
     ce2 = capacitor(block, parts['xce2'], 4.5, 58.5)
@@ -976,23 +977,23 @@ def draw_gain(layout):
     block.rect('TopMetal1', 33.8, 0.0, cbyp2[0] + 2.0, cbyp2[1] + 1.5)
     block.port('ib', 'TopMetal1', 33.8, 0.0, 40.0, 4.0)
 
-    # rbr2 in two segments above cbyp2, rbase on the left end, ib on the right
-    length = resistor(block, parts['xrbr2'], 51.0, 48.5, segments=2)
+    # rbr2 in four segments above cbyp2, rbase on the left end, ib on the right
+    length = resistor(block, parts['xrbr2'], 51.0, 48.5, segments=4)
     block.vias(VIAS[1], 27.0, rows[1] - 2.6, 28.0, rows[1] - 1.03)
     block.rect('Metal3', 27.0, rows[1] - 2.6, 28.0, 47.0)
     block.rect('Metal3', 27.0, 46.0, 52.0, 47.0)
     block.stack('Metal1', 'Metal3', 51.0, 46.0, 52.0, 48.5 - 0.13)
-    block.stack('Metal1', 'TopMetal1', 53.0, 45.8, 55.0, 48.5 - 0.13)
-    block.rect('TopMetal1', 53.0, cbyp2[3] - 2.0, 55.0, 48.5 - 0.13)
+    block.stack('Metal1', 'TopMetal1', 56.5, 45.8, 58.5, 48.5 - 0.13)
+    block.rect('TopMetal1', 56.5, cbyp2[3] - 2.0, 58.5, 48.5 - 0.13)
 
     # r2 from vddf at the top edge down to peak
     length = resistor(block, parts['xr2'], 60.0, 86.0)
     top = 86.0 + length
-    block.rect('Metal1', 59.5, top + 0.13, 62.5, 91.0)
-    block.stack('Metal1', 'TopMetal1', 59.5, top + 1.0, 62.5, 91.0)
-    block.port('vddf', 'TopMetal1', 59.5, top + 1.0, 62.5, block.height)
-    block.rect('Metal1', 59.5, 81.0, 62.5, 86.0 - 0.13)
-    block.stack('Metal1', 'TopMetal1', 59.5, 81.0, 62.5, 84.5)
+    block.rect('Metal1', 59.5, top + 0.13, 64.5, 91.0)
+    block.stack('Metal1', 'TopMetal1', 59.5, top + 1.0, 64.5, 91.0)
+    block.port('vddf', 'TopMetal1', 59.5, top + 1.0, 64.5, block.height)
+    block.rect('Metal1', 59.5, 81.0, 64.5, 86.0 - 0.13)
+    block.stack('Metal1', 'TopMetal1', 59.5, 81.0, 64.5, 84.5)
     block.port('peak', 'TopMetal1', 59.5, 81.0, block.width, 84.5)
 
     block.port('vss', 'Metal1', 0.0, 0.0, 10.0, RING)

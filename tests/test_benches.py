@@ -244,8 +244,8 @@ PULSE_TIME = np.arange(700e-9, 770e-9, 0.25e-12)
 TONE_HZ = 100e6
 
 
-def pulse_output(setting):
-    """v(rfout,vss) of the gain case from 700 to 770 ns: the pulse through the fixture, and the two tones."""
+def pulse_alone(setting):
+    """v(rfout,vss) of the gain case from 700 to 770 ns from the pulse through the fixture alone."""
     gain = circuit.bench("pulse", "dut_gain", **setting)
     source = 2e-3 * np.exp(-0.5 * ((PULSE_TIME - 750e-9) / 161e-12) ** 2) * \
         np.cos(2 * np.pi * 4.6e9 * (PULSE_TIME - 750e-9))
@@ -254,9 +254,14 @@ def pulse_output(setting):
     transfer = np.zeros(frequency.size, complex)
     for index in np.flatnonzero(frequency < 12e9):
         transfer[index] = gain.solve(frequency[index], {"vsrc": 1.0}).v("rfout", "vss")
-    pulse = np.fft.irfft(np.fft.rfft(source) * transfer, PULSE_TIME.size)
+    return np.fft.irfft(np.fft.rfft(source) * transfer, PULSE_TIME.size)
+
+
+def pulse_output(setting):
+    """v(rfout,vss) of the gain case from 700 to 770 ns: the pulse through the fixture, and the two tones."""
+    gain = circuit.bench("pulse", "dut_gain", **setting)
     tone = gain.solve(TONE_HZ, {"vquiet": 0.3e-3}, {"iground": 0.5e-3}).v("rfout", "vss")
-    return pulse + np.imag(tone * np.exp(2j * np.pi * TONE_HZ * PULSE_TIME)), abs(tone)
+    return pulse_alone(setting) + np.imag(tone * np.exp(2j * np.pi * TONE_HZ * PULSE_TIME)), abs(tone)
 
 
 def test_pulse_figures(bench):
@@ -281,6 +286,15 @@ def test_pulse_figures(bench):
     solution = dc("pulse", "dut_gain")
     power = -solution.i("vsup").real * solution.v("vdd", "vss").real + 50e-6 * solution.v("ibias", "vss").real
     assert figures["power_mw"] == pytest.approx(1e3 * power, rel=1e-4)
+
+
+def test_pulse_linear_gain(bench):
+    figures, log = bench("pulse", "dut_gain")
+    assert not errors(log), errors(log)
+    # the ac run sees the pulse alone, without the tones that the gain case adds in the transient
+    linear_db = 20 * math.log10(np.abs(pulse_alone({})).max() / 1e-3)
+    assert figures["linear_gain_db"] == pytest.approx(linear_db, abs=0.02)
+    assert figures["gain_gap_db"] == pytest.approx(figures["linear_gain_db"] - figures["gain_db"], abs=1e-3)
 
 
 @pytest.mark.parametrize("grounds", ["_coupled_ground", "_ideal_ground"])
