@@ -19,48 +19,51 @@ VDD -> hohband_decap -> VSS, and VDD -> Rf0 -> VDDF
 
 ## Results
 
-Every figure below comes from `signoff run signoff/hohband.toml`, the run that `make test` makes, at commit 524f9b5, on the extracted core: hohband_core as drawn by layout/hohband_core.py, extracted by signoff with its capacitance, with the coils of cells/hohband.sp around it, in the packaged fixture of the chip (VDD through 1 nH and 0.5 ohm, VSS through 0.5 nH and 0.1 ohm, VSSRF through 0.3 nH and 0.1 ohm). The tt column is the typical corner (1.2 V, 27 C). The worst column is the worst of the five corners (tt, slow_hot, slow_cold, fast_cold, fast_hot), or of the 30 mismatch samples for the mismatch rows.
+Every figure below comes from `signoff run signoff/hohband.toml`, the run that `make test` makes, at commit 760c1c0, on the extracted core: hohband_core as drawn by layout/hohband_core.py, extracted by signoff with its capacitance, with the coils of cells/hohband.sp around it, in the packaged fixture of the chip (VDD through 1 nH and 0.5 ohm, VSS through 0.5 nH and 0.1 ohm, VSSRF through 0.3 nH and 0.1 ohm). The tt column is the typical corner (1.2 V, 27 C). The worst column is the worst of the five corners (tt, slow_hot, slow_cold, fast_cold, fast_hot), or of the 30 mismatch samples for the mismatch rows.
 
 | row | limit | tt | worst (corner) | source | status |
 |---|---|---|---|---|---|
-| s21_min | 12 dB or more | 19.42 dB | 15.81 dB (slow_hot) | extracted | met |
-| s21_flatness | 3 dB or less | 1.68 dB | 2.34 dB (slow_hot) | extracted | met |
-| s11 | -8 dB or less | -12.18 dB | -9.97 dB (fast_cold) | extracted | met |
-| noise_figure | 5.5 dB or less | 3.90 dB | 5.26 dB (slow_hot) | extracted | met |
-| stability_k | above 1 | 26.3 | 23.3 (slow_cold) | extracted | met |
-| stability_b1 | above 0 | 0.0032 | 0.0024 (fast_cold) | extracted | met |
-| supply_ripple | -15 dB or less | -22.27 dB | -21.45 dB (slow_hot) | extracted | met |
-| stability_quiet | -30 dB or less | -81.90 dB | -77.92 dB (slow_hot) | extracted | met |
-| power | 14 mW or less, tt | 10.27 mW | | extracted | met |
-| noise_figure_4g (stretch) | 4.5 dB or less, tt | 3.75 dB | | extracted | met |
-| iip3 (stretch) | -10 dBm or more, tt | -21.16 dBm | | extracted | missed, pending |
-| function_typical | 12 dB or more, tt | 20.19 dB | | extracted | met |
-| function | 12 dB or more | 20.19 dB | 16.91 dB (slow_hot) | extracted | met |
-| s11_mismatch | -8 dB or less | | -11.75 dB (tt sample 24) | extracted | met |
-| s21_min_mismatch | 12 dB or more | | 18.86 dB (tt sample 25) | extracted | met |
-| model_agreement | 1 dB or less | 0.140 dB | 0.148 dB (slow_hot) | model and extracted | met |
+| s21_min | 12 dB or more | 20.53 dB | 16.98 dB (slow_hot) | extracted | met |
+| s21_flatness | 3 dB or less | 2.00 dB | 2.45 dB (slow_hot) | extracted | met |
+| s11 | -8 dB or less | -12.26 dB | -10.02 dB (fast_cold) | extracted | met |
+| noise_figure | 5.5 dB or less | 3.87 dB | 5.18 dB (slow_hot) | extracted | met |
+| stability_k | above 1 | 22.4 | 16.0 (fast_cold) | extracted | met |
+| stability_b1 | above 0 | 0.0032 | 0.0025 (fast_cold) | extracted | met |
+| supply_ripple | -15 dB or less | -22.28 dB | -21.48 dB (slow_cold) | extracted | met |
+| stability_quiet | -30 dB or less | -83.31 dB | -79.20 dB (slow_hot) | extracted | met |
+| power | 14 mW or less, tt | 11.37 mW | | extracted | met |
+| noise_figure_4g (stretch) | 4.5 dB or less, tt | 3.72 dB | | extracted | met |
+| iip3 (stretch) | -10 dBm or more, tt | -16.78 dBm | | extracted | missed, pending |
+| function_typical | 12 dB or more, tt | 21.34 dB | | extracted | met |
+| function | 12 dB or more | 21.34 dB | 18.02 dB (slow_hot) | extracted | met |
+| s11_mismatch | -8 dB or less | | -11.69 dB (tt sample 12) | extracted | met |
+| s21_min_mismatch | 12 dB or more | | 20.07 dB (tt sample 18) | extracted | met |
+| model_agreement | 1 dB or less | 0.124 dB | 0.132 dB (slow_hot) | model and extracted | met |
 
 The configuration adds rows of its own, met at every corner in the same run unless the table says otherwise:
 
 | row | limit | tt | worst (corner) | source | status |
 |---|---|---|---|---|---|
-| dc_short_antenna_s11 | -8 dB or less, antenna shorting RFIN to VSS at DC | -12.19 dB | -9.98 dB (fast_cold) | extracted | met |
-| dc_short_antenna_bias | Ic of Q1 0.657 to 0.803 mA, same antenna | 0.750 mA | 0.712 to 0.775 mA | extracted | met |
-| bias_q1, bias_q2, bias_q3 | each Ic within 10% of 0.73, 1.0 and 5.0 mA | 0.750, 1.009, 5.15 mA | 0.775 mA for Q1 (fast_hot), 0.937 mA for Q2 (slow_cold), 5.42 mA for Q3 (fast_hot) | extracted | met |
-| bias_q1_mismatch | sigma over mean of Ic1 3% or less, 30 samples | 2.10% | | extracted | met |
-| bias_q2_mismatch | sigma over mean of Ic2 4% or less, 30 samples | 4.25% | | extracted | missed, pending (tool) |
-| bias_q2_mismatch, `make bias-spread` | same | 3.49% | | schematic | met |
-| noise_figure_mismatch | mean plus three sigma of the noise figure 5.5 dB or less, 30 samples at each corner | | 5.45 dB (slow_hot) | extracted | met |
-| power_up | supply current settled to 1% within 200 ns of the ramp | 105 ns | 122 ns (slow_cold) | extracted | met |
-| stability_k_coupled_ground, stability_b1_coupled_ground | K above 1 and B1 above 0 from 0.1 to 20 GHz, ground bonds coupled by 0.3 | 5.27, 0.0032 | 2.96, 0.0025 (fast_cold) | extracted | met |
-| stability_k_ideal_ground, stability_b1_ideal_ground | the same with ideal grounds | 116.8, 0.0030 | 66.2, 0.0023 (fast_cold) | extracted | met |
-| stability_quiet_coupled_ground, stability_quiet_ideal_ground | quiet window -30 dB or less in the same two settings | -81.90, -82.29 dB | -77.92, -78.24 dB (slow_hot) | extracted | met |
-| le_resistance_half_bias, le_resistance_double_bias | Ic of Q1 0.657 to 0.803 mA with LE's DC resistance at 0.5 and 2 times | 0.761, 0.729 mA | 0.788 mA (fast_hot), 0.694 mA (slow_cold) | extracted | met |
+| dc_short_antenna_s11 | -8 dB or less, antenna shorting RFIN to VSS at DC | -12.28 dB | -10.03 dB (fast_cold) | extracted | met |
+| dc_short_antenna_bias | Ic of Q1 0.657 to 0.803 mA, same antenna | 0.751 mA | 0.712 to 0.776 mA | extracted | met |
+| bias_q1, bias_q2, bias_q3 | each Ic within 10% of 0.73, 1.9 and 5.0 mA | 0.751, 1.944, 5.15 mA | 0.776 mA for Q1 (fast_hot), 1.766 mA for Q2 (slow_cold), 5.42 mA for Q3 (fast_hot) | extracted | met |
+| bias_q1_mismatch | sigma over mean of Ic1 3% or less, 30 samples | 2.03% | | extracted | met |
+| bias_q2_mismatch | sigma over mean of Ic2 4% or less, 30 samples | 5.04% | | extracted | missed, pending (tool) |
+| bias_q2_mismatch, `make bias-spread` | same | 3.69% | | schematic | met |
+| noise_figure_mismatch | mean plus three sigma of the noise figure 5.5 dB or less, 30 samples at each corner | 4.01 dB | 5.37 dB (slow_hot) | extracted | met |
+| power_up | supply current settled to 1% within 200 ns of the ramp | 107 ns | 123 ns (slow_cold) | extracted | met |
+| stability_k_coupled_ground, stability_b1_coupled_ground | K above 1 and B1 above 0 from 0.1 to 20 GHz, ground bonds coupled by 0.3 | 3.82, 0.0032 | 2.21, 0.0025 (fast_cold) | extracted | met |
+| stability_k_ideal_ground, stability_b1_ideal_ground | the same with ideal grounds | 72.2, 0.0030 | 39.3, 0.0023 (fast_cold) | extracted | met |
+| stability_quiet_coupled_ground, stability_quiet_ideal_ground | quiet window -30 dB or less in the same two settings | -83.31, -83.77 dB | -79.22, -79.63 dB (slow_hot) | extracted | met |
+| le_resistance_half_bias, le_resistance_double_bias | Ic of Q1 0.657 to 0.803 mA with LE's DC resistance at 0.5 and 2 times | 0.762, 0.730 mA | 0.789 mA (fast_hot), 0.695 mA (slow_cold) | extracted | met |
 | edge_reverse_eb | peak reverse emitter-base voltage of Q1 1.0 V or less, 4 V edges at the pad, tt, slow_hot and fast_cold | 0.68 V | 0.90 V (slow_hot) | extracted | met |
 | edge_n1 | n1 -0.5 V or more on the same edges | -1.14 V | -1.16 V (slow_hot) | extracted | missed, pending |
-| noise_figure_in_chip | noise figure 5.2 dB or less at slow_hot | | 5.26 dB (slow_hot) | extracted | missed, pending |
-| model_s21_min, model_s21_flatness | S21 of the model 12 dB or more, 3 dB or less peak-to-peak | 19.24 dB, 1.73 dB | 15.61 dB, 2.42 dB (slow_hot) | model | met |
-| model_s11, model_noise_figure | S11 of the model -8 dB or less, noise figure 5.5 dB or less | -12.18 dB, 3.95 dB | -10.14 dB (fast_cold), 5.44 dB (slow_hot) | model | met |
+| noise_figure_in_chip | noise figure 5.2 dB or less at slow_hot | | 5.18 dB (slow_hot) | extracted | met |
+| iip3_full_gain, power_full_gain | intercept -18 dBm or more and power 13 mW or less at tt | -16.78 dBm, 11.37 mW | | extracted | met |
+| compression_full | gain at -32 dBm within 1 dB of the small-signal gain, 4.6 GHz, tt | 0.25 dB | | extracted | met |
+| pulse_gain_agreement | pulse gain within 0.5 dB of the same pulse through the run's own S21 | 0.03 dB | 0.05 dB (slow_hot) | extracted | met |
+| model_s21_min, model_s21_flatness | S21 of the model 12 dB or more, 3 dB or less peak-to-peak | 20.36 dB, 2.08 dB | 16.80 dB, 2.54 dB (slow_hot) | model | met |
+| model_s11, model_noise_figure | S11 of the model -8 dB or less, noise figure 5.5 dB or less | -12.20 dB, 3.91 dB | -10.13 dB (fast_cold), 5.36 dB (slow_hot) | model | met |
 
 bias_q2_mismatch misses on the extracted core only because the extracted netlist that signoff simulates holds the four drawn instances of Q2 as one npn13g2 with nx = 4, which draws one area spread instead of four. It is listed in `signoff/pending` as a tool item, and `make bias-spread`, run by `make test`, holds the row on the schematic, where Q2 is four instances as drawn.
 
@@ -74,7 +77,7 @@ The behavioural model in model/ cascades the pad, the three stages and the mixer
 
 `make iip3` sweeps the two tones from -50 to -30 dBm at tt on the schematic, fits the slopes of the tones and of the third-order products against the input power, and writes the record to doc/iip3.rst. It is not run in CI. In the record made at commit 5c8e96b19720, the products rise over the whole sweep with a slope of 2.60, outside 3 +/- 0.3, because the gain has compressed by 3.9 dB at -30 dBm, so the record says FAILED. The intercept at -45 dBm is -24.56 dBm on the schematic. The same file traces the products to the gain stage and records three attempts to raise the intercept, the best of which reaches -20.6 dBm on the schematic.
 
-The hohband configuration ends SIGNOFF OPEN, with bias_q2_mismatch (a tool item), edge_n1 and noise_figure_in_chip as its failing rows, each on the pending list with its figure and attempts. The open items are listed in `signoff/pending`, which `make test` prints.
+The hohband configuration ends SIGNOFF OPEN, with bias_q2_mismatch (a tool item) and edge_n1 as its failing rows, each on the pending list with its figure and attempts. The open items are listed in `signoff/pending`, which `make test` prints.
 
 ## Layout
 
@@ -100,6 +103,7 @@ make touchstone    # the whole amplifier with its noise parameters, build/touchs
 make model-sweeps  # the model over the band and temperature, doc/model_sweeps.rst and its two plots
 make resistance    # sparam and noise at tt and slow_hot on the core extracted with wire resistance, recorded in doc/resistance.rst (not run in CI)
 make iip3          # two tones from -50 to -30 dBm at tt on the schematic, fitted and recorded in doc/iip3.rst (not run in CI)
+make compression   # one tone from -45 to -22.5 dBm at tt on the extracted core, its 1 dB point recorded in doc/compression.rst (not run in CI)
 ```
 
 `signoff` is the project's sign-off tool and is needed by every command above except make layout, make layout-png, make wiring and make wiring-budget. It simulates every bench at every corner and over mismatch, and holds each figure to its limit. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, and `SIGNOFF FAIL` or `SIGNOFF ERROR` fails the build.
@@ -112,7 +116,7 @@ The benches name no device or node inside hohband_core, so they run unchanged on
 |---|---|
 | cells | one hand-written SPICE subcircuit per block: the blocks hohband_input, hohband_gain, hohband_output, hohband_bias and hohband_decap, the coil model hohband_coil, the core hohband_core and the top level hohband |
 | layout | hohband_core.py, the klayout.db script that draws hohband_core with the blocks as subcells, kit_rules.py, the project's own measurement of LU.b and the wide-metal spacing rules, wiring.py, which sums the extracted wiring capacitance of chosen nets and measures the resistance of drawn wiring, and plot.py, which draws the picture of the core |
-| benches | plain ngspice testbenches (sparam, noise, supply, pulse, iip3, antenna, coil, edge) around a shared fixture of package, ground bonds, reference, trim pins, pad and mixer load, the noise-shares deck and the two-tone sweep deck |
+| benches | plain ngspice testbenches (sparam, noise, supply, pulse, iip3, compression, antenna, coil, edge) around a shared fixture of package, ground bonds, reference, trim pins, pad and mixer load, the noise-shares deck and the two-tone and compression sweep decks |
 | model | the behavioural model: noisy two-ports and Touchstone files (twoport.py), the cascade and its band figures (amplifier.py), the command bench (bench.py), the read-back of the Touchstone files (touchstone.py) and the datasheet's sweeps (sweeps.py) |
 | sweeps | the configurations of the runs that make targets take outside the sign-off (the noise shares, the two-tone sweep, the six crossings, the model's fine sweeps and the core extracted with wire resistance), the grouping script of the noise shares, the fit of the two-tone sweep, the generators of doc/crossings.rst and doc/resistance.rst, and the reading of a configuration's rows and the wording of their limits that those share |
 | signoff | the sign-off configurations of the amplifier and of the drawn core, the locked limits (copied unchanged) and the pending list |
