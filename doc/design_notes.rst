@@ -177,6 +177,33 @@ Decimal slip in Ce2 after the change
 Step and tolerance of the compression bench
    With ngspice's default reltol, the compression at -32 dBm moved by up to 0.017 dB between time steps of 1.25 to 10 ps. With reltol of 1e-4, 5 ps is within 0.001 dB of 1.25 ps at no extra cost, so the bench uses both. Its window opens 25 ns after the tone starts, when the bias shift that the tone rectifies has settled to within 0.01 dB. The sweep opens its window at 40 ns, since at -22.5 dBm a window opening at 25 ns was still 0.033 dB off.
 
+Gain step trials
+----------------
+
+The notes in this section come from ``signoff sim`` of trial configurations on the extracted core of commit 760c1c0 (Q2 at 2 mA), with a trial step outside the core on the n1 coil pin (and on n2 where named), 2 fF of wiring on each switch node, and GAIN driven from VSS through 1 kohm. Without a step the noise figure at slow_hot is 5.18 dB and the flatness there 2.45 dB. The step is not built, because no trial met both the step of 10 to 14 dB at every corner and an off-state cost of 0.1 dB at slow_hot.
+
+Capacitance of the off state
+   Capacitance on n1 costs about 0.014 dB of noise figure per fF at slow_hot (3, 6 and 12 fF of plain capacitance gave 0.042, 0.084 and 0.17 dB), so 0.1 dB allows about 7 fF, wiring included. A 12 um sg13_lv NMOS measures 45 to 77 ohm from fast_cold to slow_hot and 7.9 fF off, and most of that is overlap and fringe: with its drain, gate and source at VDD it is still 7.3 fF. An rppd of 100 um holding the switch node adds 4.8 fF (the kit's model gives 2.3 fF of area and 2.5 fF of edge capacitance at each end). A 12 dB step from n1 alone needs about 18 fF there.
+
+Polarity without logic
+   An NMOS with its gate on GAIN gives the low gain with GAIN high. With its gate on VDD and its source on a node that GAIN drives through 3.6 um of rppd and that a cap_cmim of 58 um square bypasses to VSS, GAIN high turns it off and GAIN low on, with no inverter. The channel then holds the switch node itself, so no hold resistor is needed. With a 4 um switch, the pulse gain 50 ns after GAIN falls is within 0.07 dB of its settled value at tt, and within 0.015 dB after GAIN rises.
+
+Trials
+   Each trial has the source-switched NMOS of the note above, with a cap_cmim from the node to the switch.
+
+   ======================================  ====================  =================  ================  ==================
+   trial                                   step, slow_hot to     noise figure at    flatness at       low-gain IIP3 at
+                                           fast_cold             slow_hot, full     slow_hot, full    tt, -40 dBm tones
+   ======================================  ====================  =================  ================  ==================
+   12 um on n1, 1.9 pF                     10.38 to 15.02 dB     5.44 dB            2.86 dB           not run
+   4 um on n1, 0.33 pF                     4.86 to 7.78 dB       5.26 dB            2.60 dB           -11.67 dBm
+   the same and a switch in series         7.66 to 9.42 dB       5.31 dB            2.90 dB           -9.78 dBm
+   with Ce2, gate on GAIN
+   4 um on n1 and 12 um on n2, 1.9 pF      9.06 to 13.07 dB      5.28 dB            2.64 dB           not run
+   ======================================  ====================  =================  ================  ==================
+
+   The switch in series with Ce2 was placed by editing the extracted netlist and running ngspice directly, because Ce2 is inside the core. n2 is a low-impedance node (about 40 ohm), so the shunt there costs little noise, but it leaves n1's swing, and so the intercept, as it is. The low-gain noise figure at slow_hot was 7.3 to 11.4 dB and the low-gain S11 at fast_cold -8.5 to -8.9 dB in every trial.
+
 Simulation
 ----------
 
