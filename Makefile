@@ -135,7 +135,7 @@ resistance: layout
 	    --commit $$commit --date $$(date -u +%Y-%m-%d) \
 	    --command "signoff sim sweeps/resistance.toml BENCH --corner tt,slow_hot --samples 0"
 
-# the two tones from -50 to -30 dBm at tt on the schematic, fitted and recorded in doc/iip3.rst
+# the two tones from -55 to -40 dBm at tt on the schematic, 10 dB or more below the 1 dB compression point, fitted and recorded in doc/iip3.rst
 # A slope out of tolerance is written into the record as FAILED and the target still exits 0, because the
 # recorded sweep gates nothing. A run or a window that cannot be read stops it before the record is written.
 iip3: $(PYTHON)

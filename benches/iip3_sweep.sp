@@ -1,4 +1,4 @@
-hohband two tones at 4.6 GHz, swept from -50 to -30 dBm
+hohband two tones at 4.6 GHz, swept from -55 to -40 dBm
 .include benches/fixture.sp
 
 vsup sup 0 {vdd}
@@ -23,7 +23,7 @@ rload rfout vss 50
 set wr_singlescale
 set wr_vecnames
 let levels = 0
-foreach level -50 -47.5 -45 -42.5 -40 -37.5 -35 -32.5 -30
+foreach level -55 -52.5 -50 -47.5 -45 -42.5 -40
   let levels = levels + 1
   alterparam pin_dbm = $level
   reset

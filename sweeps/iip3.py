@@ -16,8 +16,8 @@ PRODUCTS = {"im3_4g58": 4.58e9, "im3_4g64": 4.64e9}
 SLOPE = {**{name: 1.0 for name in TONES}, **{name: 3.0 for name in PRODUCTS}}
 SLOPE_TOLERANCE = 0.3
 POINT_DBM = -45.0
-LOWEST_DBM = -50.0
-HIGHEST_DBM = -30.0
+LOWEST_DBM = -55.0
+HIGHEST_DBM = -40.0
 LEAST_LEVELS = 5
 # the deck's levels are exact, so a level further off than this is a wrong source
 LEVEL_TOLERANCE_DB = 0.05

@@ -11,7 +11,7 @@ from test_benches import Z0, errors, run_bench, tone_amplitudes
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "sweeps" / "iip3.py"
 HEADER = " time            output          v(src)          v(mid)         "
-LEVELS = [-50, -47.5, -45, -42.5, -40, -37.5, -35, -32.5, -30]
+LEVELS = [-55, -52.5, -50, -47.5, -45, -42.5, -40]
 # ngspice's window after linearize: 50 to 100 ns in 2.5 ps, both ends included
 TIME = 50e-9 + 2.5e-12 * np.arange(20001)
 LINEAR, CUBIC = 10.0, 1333.0
@@ -113,7 +113,7 @@ def test_cubic_intercept_and_slopes(tmp_path):
 
 
 def test_levels_in_any_order(tmp_path):
-    levels = [-30, -50, -45, -31, -41, -36.5]
+    levels = [-40, -55, -45, -41, -51, -46.5]
     result, figures = run(write_cubic(tmp_path / "run", levels), tmp_path / "iip3.rst")
     assert result.returncode == 0, result.stderr
     slopes, crossing, point = expected_cubic(levels)
@@ -193,7 +193,7 @@ def test_missing_folder(tmp_path):
 
 @pytest.mark.parametrize("damage, says", [
     (lambda folder: (folder / "tones4.txt").unlink(), "not 1 to"),
-    (lambda folder: [(folder / f"tones{index}.txt").unlink() for index in range(5, 10)], "needs 5 or more"),
+    (lambda folder: [(folder / f"tones{index}.txt").unlink() for index in range(5, 8)], "needs 5 or more"),
     (lambda folder: garble(folder, 2, lambda lines: lines[:500] + [lines[500][:30] + "\n"] + lines[501:]), "values"),
     (lambda folder: garble(folder, 3, lambda lines: lines[:9] + [lines[9].replace("e-", "x-", 1)] + lines[10:]),
      "not a number"),
@@ -214,10 +214,10 @@ def test_garbled_window(tmp_path, damage, says):
 
 
 @pytest.mark.parametrize("levels, says", [
-    ([-50, -47.5, -42.5, -40, -35, -30], "at -45 dBm"),
-    ([-48, -45, -42.5, -40, -35, -30], "not from -50 to -30"),
-    ([-50, -45, -40, -35, -32.5], "not from -50 to -30"),
-    ([-50, -45, -45, -40, -35, -30], "same level"),
+    ([-55, -52.5, -47.5, -42.5, -40], "at -45 dBm"),
+    ([-53, -50, -45, -42.5, -40], "not from -55 to -40"),
+    ([-55, -50, -45, -42.5, -41], "not from -55 to -40"),
+    ([-55, -50, -45, -45, -40], "same level"),
 ])
 def test_sweep_that_misses_a_level(tmp_path, levels, says):
     result, figures = run(write_cubic(tmp_path / "run", levels), tmp_path / "iip3.rst")
@@ -229,7 +229,7 @@ def test_sweep_that_misses_a_level(tmp_path, levels, says):
 def test_unequal_tones(tmp_path):
     folder = tmp_path / "run"
     write_cubic(folder)
-    src, mid = sources(-40)
+    src, mid = sources(LEVELS[4])
     write_window(folder / "tones5.txt", 10 * src / 2, src + 0.1 * mid, 1.1 * mid)
     result, figures = run(folder, tmp_path / "iip3.rst")
     assert result.returncode != 0 and "differ in power" in result.stderr
@@ -240,7 +240,7 @@ def test_unequal_tones(tmp_path):
 def test_sweep_deck_on_a_cubic(tmp_path):
     _, log = run_bench(tmp_path, "iip3_sweep", "dut_cubic")
     assert not errors(log), errors(log)
-    assert sorted(path.name for path in tmp_path.glob("tones*.txt")) == [f"tones{i}.txt" for i in range(1, 10)]
+    assert sorted(path.name for path in tmp_path.glob("tones*.txt")) == [f"tones{i}.txt" for i in range(1, len(LEVELS) + 1)]
     result, figures = run(tmp_path, tmp_path / "iip3.rst")
     assert result.returncode == 0, result.stderr
 

@@ -102,7 +102,7 @@ make kit-rules     # LU.b and the wide-metal spacing rules measured on build/gds
 make touchstone    # the whole amplifier with its noise parameters, build/touchstone/hohband_CORNER.s2p
 make model-sweeps  # the model over the band and temperature, doc/model_sweeps.rst and its two plots
 make resistance    # sparam and noise at tt and slow_hot on the core extracted with wire resistance, recorded in doc/resistance.rst (not run in CI)
-make iip3          # two tones from -50 to -30 dBm at tt on the schematic, fitted and recorded in doc/iip3.rst (not run in CI)
+make iip3          # two tones from -55 to -40 dBm at tt on the schematic, fitted and recorded in doc/iip3.rst (not run in CI)
 make compression   # one tone from -45 to -22.5 dBm at tt on the extracted core, its 1 dB point recorded in doc/compression.rst (not run in CI)
 ```
 
