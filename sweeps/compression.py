@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import argparse
 import re
 import sys
 from pathlib import Path
@@ -10,8 +9,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from tables import simple_table  # noqa: E402
+from windows import SweepError, dbm, read_window, record_arguments  # noqa: E402
 
-Z0 = 50.0
 FREQUENCY = 4.6e9
 COMPRESSION_DB = 1.0
 SETTLED_DB = 0.02
@@ -33,35 +32,9 @@ MODES = {"full": Mode("full gain", -62.0, -45.0, -22.5, -32.0)}
 WINDOW = re.compile(rf"({'|'.join(MODES)})(\d+)\.txt")
 
 
-class SweepError(Exception):
-    pass
-
-
-def dbm(amplitude):
-    return 10 * np.log10(amplitude ** 2 / (2 * Z0) / 1e-3)
-
-
-def read_window(path):
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if not lines or lines[0] != COLUMNS:
-        raise SweepError(f"{path} does not start with the columns {' '.join(COLUMNS)}")
-    if len(lines) < 3:
-        raise SweepError(f"{path} holds no waveform")
-    for number, line in enumerate(lines[1:], 2):
-        if len(line) != len(COLUMNS):
-            raise SweepError(f"{path}, line {number}: {len(line)} values, not {len(COLUMNS)}")
-    try:
-        data = np.array(lines[1:], dtype=float)
-    except ValueError as error:
-        raise SweepError(f"{path} holds a value that is not a number ({error})")
-    if not np.all(np.isfinite(data)):
-        raise SweepError(f"{path} holds a value that is not finite")
-    return data.T
-
-
 def level(path):
     """Available power of the tone, and its gain from the incident wave to the output."""
-    time, out, src = read_window(path)
+    time, out, src = read_window(path, COLUMNS)
     step = np.diff(time)
     if step.min() <= 0 or step.max() - step.min() > 1e-3 * step.mean():
         raise SweepError(f"{path} is not on a uniform time grid")
@@ -228,13 +201,7 @@ def render(sweep, results, source):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="find the input 1 dB compression point and write its record")
-    parser.add_argument("windows", type=Path, help="the run folder of benches/compression_sweep.sp")
-    parser.add_argument("output", type=Path)
-    parser.add_argument("--commit", required=True)
-    parser.add_argument("--date", required=True)
-    parser.add_argument("--command", required=True)
-    arguments = parser.parse_args()
+    arguments = record_arguments("find the input 1 dB compression point and write its record", "benches/compression_sweep.sp")
 
     try:
         sweep = read_sweep(arguments.windows)

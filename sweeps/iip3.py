@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import argparse
 import re
 import sys
 from pathlib import Path
@@ -9,8 +8,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from tables import simple_table  # noqa: E402
+from windows import SweepError, dbm, read_window, record_arguments  # noqa: E402
 
-Z0 = 50.0
 TONES = {"tone_4g60": 4.60e9, "tone_4g62": 4.62e9}
 PRODUCTS = {"im3_4g58": 4.58e9, "im3_4g64": 4.64e9}
 SLOPE = {**{name: 1.0 for name in TONES}, **{name: 3.0 for name in PRODUCTS}}
@@ -26,35 +25,9 @@ WINDOW = re.compile(r"tones(\d+)\.txt")
 HAND_WRITTEN = "Attempts to raise the intercept"
 
 
-class SweepError(Exception):
-    pass
-
-
-def dbm(amplitude):
-    return 10 * np.log10(amplitude ** 2 / (2 * Z0) / 1e-3)
-
-
-def read_window(path):
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if not lines or lines[0] != COLUMNS:
-        raise SweepError(f"{path} does not start with the columns {' '.join(COLUMNS)}")
-    if len(lines) < 3:
-        raise SweepError(f"{path} holds no waveform")
-    for number, line in enumerate(lines[1:], 2):
-        if len(line) != len(COLUMNS):
-            raise SweepError(f"{path}, line {number}: {len(line)} values, not {len(COLUMNS)}")
-    try:
-        data = np.array(lines[1:], dtype=float)
-    except ValueError as error:
-        raise SweepError(f"{path} holds a value that is not a number ({error})")
-    if not np.all(np.isfinite(data)):
-        raise SweepError(f"{path} holds a value that is not finite")
-    return data.T
-
-
 def spectrum(path):
     """Amplitudes of the tones and products at the output, and the available power of each tone."""
-    time, out, src, mid = read_window(path)
+    time, out, src, mid = read_window(path, COLUMNS)
     step = np.diff(time)
     if step.min() <= 0 or step.max() - step.min() > 1e-3 * step.mean():
         raise SweepError(f"{path} is not on a uniform time grid")
@@ -198,13 +171,7 @@ def kept_text(output):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="fit the two-tone sweep and write its record")
-    parser.add_argument("windows", type=Path, help="the run folder of benches/iip3_sweep.sp")
-    parser.add_argument("output", type=Path)
-    parser.add_argument("--commit", required=True)
-    parser.add_argument("--date", required=True)
-    parser.add_argument("--command", required=True)
-    arguments = parser.parse_args()
+    arguments = record_arguments("fit the two-tone sweep and write its record", "benches/iip3_sweep.sp")
 
     try:
         levels = read_sweep(arguments.windows)
