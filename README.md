@@ -75,7 +75,7 @@ bias_q2_mismatch misses on the extracted core only because the extracted netlist
 
 The behavioural model in model/ cascades the pad, the three stages and the mixer's capacitance with scikit-rf, each stage a noisy two-port (S-parameters with the correlation matrix of its noise). Its command bench `model` simulates each stage alone on the extracted core, cut at n1 and n2 and driven between 50 ohm ports, and the whole amplifier in the same run, writes them as Touchstone files and compares the model's S21 at 4.6 GHz with the transistors'. The model's own band figures are held to the specification's limits as rows of the project. Three planted circuit faults run in the same sign-off. Ce2 drawn at 3.8 um in place of 38 um (tests/faults/ce2_decimal_slip.patch) drops the model's lowest S21 to 9.60 dB at slow_hot, the reference of Q1 drawn without its emitter resistor (tests/faults/missing_rer1_input.patch) drops Ic1 to 0.439 to 0.499 mA at every corner, and the input stage without its emitter clamps (tests/faults/missing_emitter_clamp.patch) lets the reverse emitter-base voltage of Q1 reach 2.12 to 2.75 V, so model_s21_min, bias_q1 and edge_reverse_eb fail on them.
 
-`make iip3` sweeps the two tones from -50 to -30 dBm at tt on the schematic, fits the slopes of the tones and of the third-order products against the input power, and writes the record to doc/iip3.rst. It is not run in CI. In the record made at commit 5c8e96b19720, the products rise over the whole sweep with a slope of 2.60, outside 3 +/- 0.3, because the gain has compressed by 3.9 dB at -30 dBm, so the record says FAILED. The intercept at -45 dBm is -24.56 dBm on the schematic. The same file traces the products to the gain stage and records three attempts to raise the intercept, the best of which reaches -20.6 dBm on the schematic.
+`make iip3` sweeps the two tones from -55 to -40 dBm at tt on the schematic, 10 dB or more below the 1 dB compression point, fits the slopes of the tones and of the third-order products against the input power, and writes the record to doc/iip3.rst. It is not run in CI. In the record made at commit 3f97654ae07f the slopes are 0.99 and 3.04, and the intercept from the fit is -20.09 dBm on the schematic, whose gain is about 3 dB higher than that of the extracted core. The same file traces the products to the gain stage and records the attempts to raise the intercept, of which a variant of the third (Q2 at 2 mA with 8 ohm of unbypassed degeneration) is drawn.
 
 The hohband configuration ends SIGNOFF OPEN, with bias_q2_mismatch (a tool item) and edge_n1 as its failing rows, each on the pending list with its figure and attempts. The open items are listed in `signoff/pending`, which `make test` prints.
 
