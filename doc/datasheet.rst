@@ -410,11 +410,11 @@ code (TRIM2..0)  Ic1 (mA)  Ic2 (mA)  Ic3 (mA)  S21 min (dB)  ripple (dB)  S11 ma
 Linearity
 ---------
 
-The input third-order intercept at 4.6 GHz is -21.2 dBm at tt on the extracted core, from two tones at 4.60 and 4.62 GHz of -45 dBm each (benches/iip3.sp in the sign-off run above), against a stretch goal of -10 dBm.
+At tt on the extracted core the input third-order intercept at 4.6 GHz is -16.78 dBm, from two tones at 4.60 and 4.62 GHz of -45 dBm each (benches/iip3.sp in the sign-off run above), against the project's -18 dBm and a stretch goal of -10 dBm. A tone at -32 dBm is compressed by 0.25 dB (benches/compression.sp in the same run), and ``make compression`` puts the input 1 dB compression point at -26.03 dBm (doc/compression.rst, made at commit 6380fa8).
 
-``make iip3`` sweeps the two tones from -50 to -30 dBm at tt on the schematic. In its record (doc/iip3.rst, made at commit 5c8e96b) the gain is 23.9 dB at -50 dBm and has fallen by 1 dB at about -37.5 dBm of input per tone. The tones rise with a slope of 0.82 and the third-order products with 2.60 over the whole sweep, outside 3 +/- 0.3, because the upper levels compress, so the fitted intercept (-22.0 dBm) is given for information only. The intercept at -45 dBm is -24.6 dBm on the schematic, whose gain is 3 dB higher than that of the extracted core.
+``make iip3`` sweeps the two tones from -55 to -40 dBm at tt on the schematic, 10 dB or more below the compression point. In its record (doc/iip3.rst, made at commit 3f97654) the tones rise with a slope of 0.99 and the products with 3.04, and the intercept from the fit is -20.09 dBm on the schematic, whose gain is about 3 dB higher than that of the extracted core.
 
-The products come from the gain stage, whose emitter is bypassed in the band. Even with the gain stage made ideally linear the schematic reaches only -15.5 dBm, limited by the swing at n1 that the first stage's gain, set for the noise figure, produces. Three attempts to raise the intercept without costing a binding row or the noise figure reached -20.6 dBm at best on the schematic, and none was carried into the drawn core. doc/iip3.rst records them.
+The products come from the gain stage. Q2 runs at 2 mA with 8 ohm of its emitter resistance left unbypassed, which raised the intercept on the extracted core from -21.16 to -16.78 dBm for 1.1 mW. Even with the gain stage made ideally linear the schematic reached only -15.5 dBm, limited by the swing at n1 that the first stage's gain, set for the noise figure, produces. doc/iip3.rst records the attempts.
 
 Behavioural model
 -----------------

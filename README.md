@@ -77,6 +77,8 @@ The behavioural model in model/ cascades the pad, the three stages and the mixer
 
 `make iip3` sweeps the two tones from -55 to -40 dBm at tt on the schematic, 10 dB or more below the 1 dB compression point, fits the slopes of the tones and of the third-order products against the input power, and writes the record to doc/iip3.rst. It is not run in CI. In the record made at commit 3f97654ae07f the slopes are 0.99 and 3.04, and the intercept from the fit is -20.09 dBm on the schematic, whose gain is about 3 dB higher than that of the extracted core. The same file traces the products to the gain stage and records the attempts to raise the intercept, of which a variant of the third (Q2 at 2 mA with 8 ohm of unbypassed degeneration) is drawn.
 
+`make compression` sweeps one tone at 4.6 GHz from -45 to -22.5 dBm against -62 dBm at tt on the extracted core and records the input 1 dB compression point in doc/compression.rst. It is not run in CI, where the row compression_full takes the gain at -32 dBm alone. In the record made at commit 6380fa81b697 the point is -26.03 dBm, against the budget of -32 dBm or more.
+
 The hohband configuration ends SIGNOFF OPEN, with bias_q2_mismatch (a tool item) and edge_n1 as its failing rows, each on the pending list with its figure and attempts. The open items are listed in `signoff/pending`, which `make test` prints.
 
 ## Layout
