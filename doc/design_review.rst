@@ -30,7 +30,7 @@ The gain step is a new block, so its plan was reviewed again before it was built
      - The gain did not add up stage by stage, so the test signals would have driven Q3 into compression.
      - serious
      - The pulse peaks at 1 mV and the two tones are -45 dBm each. The chain gives about 21 dB at tt, more than the 17 dB budget (see the design notes).
-     - sparam, gain against the incident wave at 4.6 GHz: n1 15.3 dB, n2 12.4 dB, c3 21.8 dB. pulse gain 20.35 dB against an S21 of 20.88 dB at 4.6 GHz, 0.53 dB apart against 0.5 dB, listed as pulse-gain-agreement. On the first cut a pulse of 0.1 mV gave no higher gain, so the gap is linear (the pulse's spectrum reaches beyond the band) and not compression. ``make iip3`` on the schematic at tt (doc/iip3.rst, commit 5c8e96b) gives a gain within 0.6 dB of its small-signal value up to -40 dBm per tone, so the -45 dBm tones of the iip3 bench are not compressed, but 1 dB of compression near -37.5 dBm puts the upper end of the -50 to -30 dBm sweep out of the third-order region, and the products' slope of 2.60 misses 3 +/- 0.3.
+     - sparam, gain against the incident wave at 4.6 GHz: n1 15.3 dB, n2 12.4 dB, c3 21.8 dB. pulse gain 20.35 dB against an S21 of 20.88 dB at 4.6 GHz, 0.53 dB apart. On the first cut a pulse of 0.1 mV gave no higher gain, so the gap is linear (the pulse's spectrum reaches beyond the band) and not compression. The reference of the check is therefore the same pulse passed through the S21 of the pulse bench's own run, taken as linear, with the same limit of 0.5 dB (row pulse_gain_agreement): at commit 760c1c0 the gap is 0.03 dB at tt and 0.05 dB at slow_hot, with a pulse gain of 21.34 dB against an S21 of 21.93 dB at 4.6 GHz at tt. ``make iip3`` on the schematic at tt (doc/iip3.rst, commit 5c8e96b) gives a gain within 0.6 dB of its small-signal value up to -40 dBm per tone, so the -45 dBm tones of the iip3 bench are not compressed, but 1 dB of compression near -37.5 dBm puts the upper end of the -50 to -30 dBm sweep out of the third-order region, and the products' slope of 2.60 misses 3 +/- 0.3.
    * - 4
      - The noise figure missed 5.5 dB at slow_hot and fast_hot, because the budget left out the device temperature, re, Rb2, the real rb and the real capacitance of RFIN.
      - serious
@@ -120,7 +120,7 @@ The gain step is a new block, so its plan was reviewed again before it was built
      - The noise stack of the chip's setting (package, coil model, clamp) and the step's off state would come to about 5.6 dB at slow_hot.
      - serious
      - The part without the step is shown first: the noise figure at slow_hot in the packaged fixture with the new coil model, Rdeg, the bleed and the clamps. The step's own cost comes with the step.
-     - noise at slow_hot 5.20 dB before and 5.26 dB after the straps of entry 24, against a target of 5.2 dB (design notes, Noise figure in the chip).
+     - noise at slow_hot 5.20 dB before and 5.26 dB after the straps of entry 24, against a target of 5.2 dB (design notes, Noise figure in the chip). With Q2 at 2 mA (commit 760c1c0) it is 5.18 dB, and the row noise_figure_in_chip is met.
    * - 23
      - The benches first planned did not fit CI in 30 minutes, because the transient benches stepped 10 ps for 770 ns on the extracted core.
      - serious
