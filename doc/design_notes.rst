@@ -207,7 +207,7 @@ Trials
 
    The switch in series with Ce2 was placed by editing the extracted netlist and running ngspice directly, because Ce2 is inside the core. n2 is a low-impedance node (about 40 ohm), so the shunt there costs little noise, but it leaves n1's swing, and so the intercept, as it is. The low-gain noise figure at slow_hot was 6.7 to 11.4 dB and the low-gain S11 at fast_cold -8.5 to -9.9 dB in every trial.
 
-   Without a switch on n1 the step spreads by only 0.7 dB over the corners, since the shunt on n2 works against the low input resistance of the output stage and the switch in series with Ce2 against Re2, and the full-gain cost stays within 0.05 dB (24 um on n2 alone costs 0.02 dB, and 200 um in series with Ce2 0.05 dB more than 400 um). It leaves n1's swing as it is, so the low-gain intercept stays near -13.7 dBm. A small switch on n1 beside these two is the next trial: it would add the remaining 1 to 4 dB of step, lower n1's swing, and cost about 0.014 dB per fF.
+   Without a switch on n1 the step spreads by only 0.7 dB over the corners, since the shunt on n2 works against the low input resistance of the output stage and the switch in series with Ce2 against Re2, and the full-gain cost stays within 0.05 dB (24 um on n2 alone costs 0.02 dB, and a 200 um switch in series with Ce2 costs 0.02 dB more than one of 400 um). It leaves n1's swing as it is, so the low-gain intercept stays near -13.7 dBm. A small switch on n1 beside these two is the next trial: it would add the remaining 1 to 4 dB of step, lower n1's swing, and cost about 0.014 dB per fF.
 
 Simulation
 ----------
