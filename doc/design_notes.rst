@@ -203,11 +203,16 @@ Trials
    a 400 um switch in series with Ce2      8.60 to 9.32 dB       5.22 dB            2.66 dB           -13.71 dBm
    and 24 um on n2, 1.9 pF, none on n1
    the same with 12 um on n2               6.32 to 7.10 dB       5.21 dB            2.64 dB           -13.80 dBm
+   400 um with Ce2, 24 um on n2, and 2 um  12.00 to 13.50 dB     5.28 dB            2.77 dB           -10.69 dBm
+   on n1 with 0.15 pF
+   the same with 3 um on n1, 0.21 pF       13.23 to 14.98 dB     5.29 dB            2.78 dB           -9.98 dBm
+   2 um on n1 and 24 um on n2, no switch   9.29 to 11.70 dB      5.26 dB            not taken         -12.99 dBm
+   with Ce2
    ======================================  ====================  =================  ================  ==================
 
    The switch in series with Ce2 was placed by editing the extracted netlist and running ngspice directly, because Ce2 is inside the core. n2 is a low-impedance node (about 40 ohm), so the shunt there costs little noise, but it leaves n1's swing, and so the intercept, as it is. The low-gain noise figure at slow_hot was 6.7 to 11.4 dB and the low-gain S11 at fast_cold -8.5 to -9.9 dB in every trial.
 
-   Without a switch on n1 the step spreads by only 0.7 dB over the corners, since the shunt on n2 works against the low input resistance of the output stage and the switch in series with Ce2 against Re2, and the full-gain cost stays within 0.05 dB (24 um on n2 alone costs 0.02 dB, and a 200 um switch in series with Ce2 costs 0.02 dB more than one of 400 um). It leaves n1's swing as it is, so the low-gain intercept stays near -13.7 dBm. A small switch on n1 beside these two is the next trial: it would add the remaining 1 to 4 dB of step, lower n1's swing, and cost about 0.014 dB per fF.
+   Without a switch on n1 the step spreads by only 0.7 dB over the corners, since the shunt on n2 works against the low input resistance of the output stage and the switch in series with Ce2 against Re2, and the full-gain cost stays within 0.05 dB (24 um on n2 alone costs 0.02 dB, and a 200 um switch in series with Ce2 costs 0.02 dB more than one of 400 um). It leaves n1's swing as it is, so the low-gain intercept stays near -13.7 dBm. A small switch on n1 beside these two adds the rest of the step and lowers n1's swing. With 2 um there the step holds 12.00 to 13.50 dB at every corner, the low-gain S11 at fast_cold is -9.15 dB and its flatness 1.93 dB, but the full-gain noise figure at slow_hot rises by 0.106 dB to 5.28 dB and the low-gain intercept is -10.69 dBm. 3 um meets the intercept (-9.98 dBm) and overshoots the step by up to 0.98 dB. The switch in series with Ce2 costs 0.025 dB in both and raises the intercept by 2.1 to 2.3 dB. The three-part step therefore misses the noise figure of 5.25 dB at slow_hot by about 0.03 dB and the intercept by 0.7 dB.
 
 Simulation
 ----------
