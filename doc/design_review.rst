@@ -134,7 +134,7 @@ The gain step is a new block, so its plan was reviewed again before it was built
    * - 25
      - The switch's off state puts far more than 5 fF on n1. With the coupling cap of 1.93 pF, n1 sees 23.5 fF (the NMOS 7.9 fF, the bottom plate 9.1 fF, wiring 2 fF, the rest from the rppd), and with 0.93 pF 18.7 fF, since the coupling cap is much larger than the switch node's capacitance and n1 sees nearly all of the latter. The full-gain noise figure at slow_hot on the extracted core rises from 5.18 dB to 5.53 and 5.46 dB, S21 at 4.6 GHz falls by 1.18 dB and the flatness there rises from 2.45 to 2.89 dB. A wider switch is worse (30.0 fF for 24 um). About 0.38 dB per 25 fF holds.
      - serious
-     - None yet. The planned step cannot meet the 0.1 dB off-state cost, and its cost would take the mismatch noise row at slow_hot above 5.5 dB. Trials with less capacitance on n1 (design notes, Gain step trials) met the 0.1 dB only with a step of 4.9 to 7.8 dB, and with part of the step moved to n2 the step fell to 9.06 dB at slow_hot for a cost of 0.10 dB. None met both, and the step stays on the pending list.
+     - None yet. The planned step cannot meet the 0.1 dB off-state cost, and its cost would take the mismatch noise row at slow_hot above 5.5 dB. Trials with less capacitance on n1 (design notes, Gain step trials) met the 0.1 dB only with a step of 4.9 to 7.8 dB. A step in three parts (a switch in series with Ce2, a shunt on n2 and 2 um on n1) holds 12.00 to 13.50 dB at every corner for 0.106 dB, 5.28 dB at slow_hot. None met both, and the step stays on the pending list.
      - review runs, noise at slow_hot on the extracted core with and without the trial step. To be covered by the step's own row on the off-state cost and by noise_figure_in_chip.
    * - 26
      - The step spreads more than +/-2 dB over the corners. With 1.93 pF it is 10.21 dB at slow_hot, 11.41 at slow_cold, 13.21 at tt, 13.75 at fast_hot and 15.15 dB at fast_cold, because the channel runs from 45.5 to 77.8 ohm. A 9 um switch gives 8.27 to 13.22 dB. With 0.93 pF (-37 ohm at 4.6 GHz) the spread narrows to 10.19 to 13.97 dB, with 0.19 and 0.03 dB to spare.
