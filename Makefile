@@ -1,6 +1,6 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/hohband.toml
-BENCHES := sparam noise supply pulse iip3 antenna coil edge model
+BENCHES := sparam noise supply pulse iip3 compression antenna coil edge model
 VENV := build/venv
 SYSTEM_PYTHON := $(firstword $(wildcard /usr/bin/python3) python3)
 PYTHON := $(VENV)/bin/python

@@ -223,6 +223,9 @@ Parallel drawings of the core
 Operating point of one mismatch sample
    With Q2 at 2 mA, the noise bench lost the operating point of one of the 30 mismatch samples at fast_hot (seed 18) in ``make test``: Newton from the initial guess gave the HBT self-heating a NaN temperature, dynamic gmin stepping did not recover, and the transient fallback stopped with a time step too small, after five minutes. The same deck converged with ``.option gmin=1e-14`` and with ``option noopiter`` before ``op``, both to the same noise figure. noopiter made a test case with no operating point run for ten minutes instead of failing at once, so the fixture sets gmin to 1e-14 for every bench, and the 30 samples at fast_hot give the same figures as before.
 
+Crossings without the compression bench
+   The first ``make crossings`` after the compression bench was added ran every bench of the Makefile's list at the six crossings and then stopped without a record, because the generator takes the rows of every bench in the configuration and the list lacked the compression bench. The list now holds it, so ``make typical`` and ``make crossings`` run it too.
+
 Noise of the kit's poly resistors
    ngspice names the total noise of an OSDI resistor (r3_cmc) ``onoise_total_n.X.nr1``. That vector cannot be used in an expression, and its value is the input-referred body noise, not the device total. The noise bench adds the squares of the body and end-contact thermal parts, which are addressed in double quotes.
 
