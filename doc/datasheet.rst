@@ -1,22 +1,22 @@
 Hohband datasheet
 =================
 
-Hohband is a 3.1 to 6.1 GHz ultra-wideband low-noise amplifier IP on IHP SG13G2 for the receive path of an impulse-radio UWB transceiver. Over process, supply and temperature it gives 14.5 dB or more of gain, flat within 2.5 dB, behind an input match of -9.9 dB or better, with a noise figure of 5.34 dB or less, from a single 1.08 to 1.32 V supply that it may share with digital logic. Over mismatch as well, the noise figure's mean plus three sigma is 5.45 dB at the worst sign-off corner and 5.55 dB at the worst crossing. It needs no external part besides the four coils of the level above.
+Hohband is a 3.1 to 6.1 GHz ultra-wideband low-noise amplifier IP on IHP SG13G2 for the receive path of an impulse-radio UWB transceiver. Over process, supply and temperature it gives 15.7 dB or more of gain, flat within 2.9 dB, behind an input match of -9.9 dB or better, with a noise figure of 5.22 dB or less, from a single 1.08 to 1.32 V supply that it may share with digital logic. Over mismatch as well, the noise figure's mean plus three sigma is 5.37 dB at the worst sign-off corner and 5.42 dB at the worst crossing. It needs no external part besides the four coils of the level above.
 
 Each of these is the worst of the five sign-off corners, the six crossings and the mismatch samples, from the extracted core with capacitance only in the packaged fixture:
 
 =====================  ==========  ===================================================  =====================================================
 figure                 worst       where                                                run
 =====================  ==========  ===================================================  =====================================================
-S21, lowest in band    14.46 dB    slow transistors with fast passives, 85 C, 1.08 V    ``make crossings`` at commit 524f9b5 (doc/crossings.rst)
-S21, peak-to-peak      2.45 dB     the same crossing                                    ``make crossings`` at commit 524f9b5
-S11, highest in band   -9.91 dB    fast transistors with slow passives, -20 C, 1.32 V   ``make crossings`` at commit 524f9b5
-noise figure           5.34 dB     slow transistors with fast passives, 85 C, 1.08 V    ``make crossings`` at commit 524f9b5
-noise figure, mean     5.45 dB     slow_hot, 30 samples                                 ``signoff run signoff/hohband.toml`` at commit 524f9b5
-plus three sigma       5.55 dB     slow transistors with fast passives, 30 samples      ``make crossings`` at commit 524f9b5
+S21, lowest in band    15.73 dB    slow transistors with fast passives, 85 C, 1.08 V    ``make crossings`` at commit 7ee5261 (runs only)
+S21, peak-to-peak      2.86 dB     the same crossing                                    ``make crossings`` at commit 7ee5261 (runs only)
+S11, highest in band   -9.94 dB    fast transistors with slow passives, -20 C, 1.32 V   ``make crossings`` at commit 7ee5261 (runs only)
+noise figure           5.22 dB     slow transistors with fast passives, 85 C, 1.08 V    ``make crossings`` at commit 7ee5261 (runs only)
+noise figure, mean     5.37 dB     slow_hot, 30 samples                                 ``signoff run signoff/hohband.toml`` at commit 760c1c0
+plus three sigma       5.42 dB     slow transistors with fast passives, 30 samples      ``make crossings`` at commit 7ee5261 (runs only)
 =====================  ==========  ===================================================  =====================================================
 
-The five sign-off corners alone give 15.81 dB, 2.34 dB, -9.97 dB and 5.26 dB. The noise figure over mismatch at the worst crossing is above the specification's 5.5 dB, and the record with wire resistance (doc/resistance.rst) gives 5.87 dB at slow_hot; both are on the pending list (see Electrical characteristics). The core is one drawn, DRC- and LVS-clean cell of 300 x 364 um.
+``make crossings`` at commit 7ee5261 ran every bench at the six crossings but stopped before writing doc/crossings.rst, because the edge bench lost its time step at one crossing (design notes, Edge bench at a crossing), so the figures marked runs only come from its run folders, and doc/crossings.rst is still the record of commit 524f9b5, with Q2 at 1 mA. The five sign-off corners alone give 16.98 dB, 2.45 dB, -10.02 dB and 5.18 dB. The record with wire resistance (doc/resistance.rst) gives a noise figure above 5.5 dB at slow_hot, and it is on the pending list (see Electrical characteristics). The core is one drawn, DRC- and LVS-clean cell of 300 x 364 um.
 
 Description
 -----------

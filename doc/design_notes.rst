@@ -226,6 +226,9 @@ Operating point of one mismatch sample
 Crossings without the compression bench
    The first ``make crossings`` after the compression bench was added ran every bench of the Makefile's list at the six crossings and then stopped without a record, because the generator takes the rows of every bench in the configuration and the list lacked the compression bench. The list now holds it, so ``make typical`` and ``make crossings`` run it too.
 
+Edge bench at a crossing
+   ``make crossings`` at commit 7ee5261 stopped before its record, because the edge bench lost its time step at slow transistors with fast passives, -20 C and 1.32 V: time step too small at 6.2 ns, the end of the falling edge, in one of the emitter clamps. The same deck converged with steps of 2 ps in place of 5 ps, but with 2 ps the bench stalled at fast_cold instead, and the peak reverse emitter-base voltage at tt moved from 0.675 to 0.729 V (``signoff sim signoff/hohband.toml edge --corner tt,slow_hot,fast_cold --samples 0`` with each step). The bench keeps 5 ps, and the crossing is on the pending list.
+
 Noise of the kit's poly resistors
    ngspice names the total noise of an OSDI resistor (r3_cmc) ``onoise_total_n.X.nr1``. That vector cannot be used in an expression, and its value is the input-referred body noise, not the device total. The noise bench adds the squares of the body and end-contact thermal parts, which are addressed in double quotes.
 

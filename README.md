@@ -69,7 +69,7 @@ bias_q2_mismatch misses on the extracted core only because the extracted netlist
 
 `signoff run signoff/hohband_core.toml` signs off the drawn core as an analog cell: the kit's DRC with no error, LVS of the whole core against cells/hohband_core.sp and its five blocks, and the row function_drawn (pulse gain of 12 dB or more on the extracted core at tt, slow_hot and fast_cold). Its planted fault, a VDDF strap to R1 drawn without its vias, must fail LVS. `make kit-rules` measures LU.b and the wide-metal spacing rules on the same GDS with a script of the project's own. The sign-off extracts capacitance only, so `make wiring-budget` measures the resistance of the drawn emitter and base wiring of Q1 and Qr1 on the same GDS and holds it to the budget in the design notes.
 
-`make crossings` runs every bench once, outside CI, at six crossings that the corners above leave out: the slow corner cold at 1.32 V, the fast corner hot at 1.08 V, and slow transistors with fast passives or fast transistors with slow passives, each at 85 C and 1.08 V and at -20 C and 1.32 V, and then the noise figure over 30 mismatch samples at the worst of them. doc/crossings.rst holds the table, from the extracted core at commit 524f9b5. Every locked row that holds at every corner is met at the six crossings. The noise figure is highest with slow transistors and fast passives at 85 C (5.34 dB), where its mean plus three sigma over mismatch is 5.55 dB and the model's noise figure 5.51 dB, both above 5.5 dB and on the pending list.
+`make crossings` runs every bench once, outside CI, at six crossings that the corners above leave out: the slow corner cold at 1.32 V, the fast corner hot at 1.08 V, and slow transistors with fast passives or fast transistors with slow passives, each at 85 C and 1.08 V and at -20 C and 1.32 V, and then the noise figure over 30 mismatch samples at the worst of them. doc/crossings.rst holds the table, from the extracted core at commit 524f9b5. Every locked row that holds at every corner is met at the six crossings. The noise figure is highest with slow transistors and fast passives at 85 C (5.34 dB), where its mean plus three sigma over mismatch is 5.55 dB and the model's noise figure 5.51 dB, both above 5.5 dB and on the pending list. At commit 7ee5261, with Q2 at 2 mA, the target ran every bench at the crossings but stopped before the record, because the edge bench lost its time step at slow transistors with fast passives at -20 C (design notes, Edge bench at a crossing). Its noise runs at the worst crossing gave 5.22 dB, 5.42 dB for mean plus three sigma and 5.40 dB from the model.
 
 `make resistance` runs the sparam and noise benches at tt and slow_hot, outside CI, on the core extracted with wire resistance as well, and writes doc/resistance.rst. At commit 524f9b5 the bias rows and the in-band rows hold there except the noise figure, 5.87 dB at slow_hot. That extraction puts the base terminals of all 16 instances of Q1 on one node at the far end of Rb1, 9.4 ohm of wiring from Cb1 (design notes), and the row is on the pending list.
 
