@@ -71,7 +71,7 @@ bias_q2_mismatch misses on the extracted core only because the extracted netlist
 
 `make crossings` runs every bench once, outside CI, at six crossings that the corners above leave out: the slow corner cold at 1.32 V, the fast corner hot at 1.08 V, and slow transistors with fast passives or fast transistors with slow passives, each at 85 C and 1.08 V and at -20 C and 1.32 V, and then the noise figure over 30 mismatch samples at the worst of them. doc/crossings.rst holds the table, from the extracted core at commit 524f9b5. Every locked row that holds at every corner is met at the six crossings. The noise figure is highest with slow transistors and fast passives at 85 C (5.34 dB), where its mean plus three sigma over mismatch is 5.55 dB and the model's noise figure 5.51 dB, both above 5.5 dB and on the pending list. At commit 7ee5261, with Q2 at 2 mA, the target ran every bench at the crossings but stopped before the record, because the edge bench lost its time step at slow transistors with fast passives at -20 C (design notes, Edge bench at a crossing). Its noise runs at the worst crossing gave 5.22 dB, 5.42 dB for mean plus three sigma and 5.40 dB from the model.
 
-`make resistance` runs the sparam and noise benches at tt and slow_hot, outside CI, on the core extracted with wire resistance as well, and writes doc/resistance.rst. At commit 524f9b5 the bias rows and the in-band rows hold there except the noise figure, 5.87 dB at slow_hot. That extraction puts the base terminals of all 16 instances of Q1 on one node at the far end of Rb1, 9.4 ohm of wiring from Cb1 (design notes), and the row is on the pending list.
+`make resistance` runs the sparam and noise benches at tt and slow_hot, outside CI, on the core extracted with wire resistance as well, and writes doc/resistance.rst. At commit f86ef9c the in-band rows and the bias rows of Q1 and Q3 hold there, while the noise figure is 5.88 dB at slow_hot and Ic2 is 1.699 mA at slow_hot, below the 1.71 mA of bias_q2, since the wiring of Q2 and its reference is not budgeted. That extraction puts the base terminals of all 16 instances of Q1 on one node at the far end of Rb1, 9.4 ohm of wiring from Cb1 (design notes), and both figures are on the pending list.
 
 The behavioural model in model/ cascades the pad, the three stages and the mixer's capacitance with scikit-rf, each stage a noisy two-port (S-parameters with the correlation matrix of its noise). Its command bench `model` simulates each stage alone on the extracted core, cut at n1 and n2 and driven between 50 ohm ports, and the whole amplifier in the same run, writes them as Touchstone files and compares the model's S21 at 4.6 GHz with the transistors'. The model's own band figures are held to the specification's limits as rows of the project. Three planted circuit faults run in the same sign-off. Ce2 drawn at 3.8 um in place of 38 um (tests/faults/ce2_decimal_slip.patch) drops the model's lowest S21 to 9.60 dB at slow_hot, the reference of Q1 drawn without its emitter resistor (tests/faults/missing_rer1_input.patch) drops Ic1 to 0.439 to 0.499 mA at every corner, and the input stage without its emitter clamps (tests/faults/missing_emitter_clamp.patch) lets the reverse emitter-base voltage of Q1 reach 2.12 to 2.75 V, so model_s21_min, bias_q1 and edge_reverse_eb fail on them.
 
