@@ -291,7 +291,7 @@ The source of each figure is one of three. *Extracted* figures come from ``signo
      - 5.37 dB (slow_hot)
      - extracted
    * - power_up
-     - settling of the supply current to 1% after the supply ramp
+     - settling of the supply current to 1% after a 100 ns ramp of the supply, the reference and the trim pins together; a faster ramp settles later
      - 200 ns or less
      - 107 ns
      - 123 ns (slow_cold)
@@ -347,8 +347,8 @@ The source of each figure is one of three. *Extracted* figures come from ``signo
    * - edge_reverse_eb
      - peak reverse emitter-base voltage of Q1, 4 V edges of 200 ps from 5 ohm at the pad (tt, slow_hot, fast_cold)
      - 1.0 V or less
-     - 0.68 V
-     - 0.90 V (slow_hot)
+     - missed (see below)
+     - fails at slow_hot once the edge bench's time step is 0.5 ps or less
      - extracted
    * - edge_n1
      - lowest voltage of n1 on the same edges
@@ -387,25 +387,25 @@ The source of each figure is one of three. *Extracted* figures come from ``signo
      - 0.05 dB (slow_hot)
      - extracted
 
-The rows marked stretch gate nothing. iip3 misses its -10 dBm (see Linearity). bias_q2_mismatch misses on the extracted netlist that signoff simulates only because that netlist holds the four drawn instances of Q2 as one device with nx = 4, which draws one mismatch factor instead of four. LVS matches four instances, and the schematic, which has them, gives 3.69% (``make bias-spread``). edge_n1 is the project's own row and misses after three attempts (design notes). On a falling edge at the pad Q1 saturates and n1 follows its emitter until the collector-substrate junction of Q1 clamps it, so the pad's protection must hold RFIN within 1 V of VSSRF (edges of 1 V keep n1 at -0.47 V or above on the schematic). noise_figure_in_chip holds a margin of 0.3 dB below the specification's 5.5 dB.
+The rows marked stretch gate nothing. iip3 misses its -10 dBm (see Linearity). bias_q2_mismatch misses on the extracted netlist that signoff simulates only because that netlist holds the four drawn instances of Q2 as one device with nx = 4, which draws one mismatch factor instead of four. LVS matches four instances, and the schematic, which has them, gives 3.69% (``make bias-spread``). edge_reverse_eb is the project's own row and passes in the sign-off run only because its edge bench takes 5 ps steps, which do not settle the peak after the falling edge; it is on the pending list, and the specification sets no junction rating. edge_n1 is the project's own row and misses after three attempts (design notes). On a falling edge at the pad Q1 saturates and n1 follows its emitter until the collector-substrate junction of Q1 clamps it, so the pad's protection must hold RFIN within 1 V of VSSRF (edges of 1 V keep n1 at -0.47 V or above on the schematic). noise_figure_in_chip holds a margin of 0.3 dB below the specification's 5.5 dB.
 
 Trim
 ----
 
 Every stage current is its nominal value times (12 + code) / 16. The table gives the collector currents and the S-parameters at tt on the extracted core, from ``signoff sim signoff/hohband.toml sparam --corner tt --samples 0 --at trim=0,1,2,3,4,5,6,7`` at commit 3f97654. Every other figure of this datasheet is at code 4.
 
-===============  ========  ========  ========  ============  ===========  ============  ===================
-code (TRIM2..0)  Ic1 (mA)  Ic2 (mA)  Ic3 (mA)  S21 min (dB)  ripple (dB)  S11 max (dB)  S21 at 4.6 GHz (dB)
-===============  ========  ========  ========  ============  ===========  ============  ===================
-0 (000)          0.562     1.471     3.85      18.01         2.18         -14.46        19.51
-1 (001)          0.609     1.590     4.18      18.76         2.12         -14.13        20.23
-2 (010)          0.656     1.708     4.50      19.42         2.08         -13.59        20.87
-3 (011)          0.704     1.826     4.82      20.00         2.04         -12.94        21.43
-4 (100)          0.751     1.944     5.15      20.53         2.00         -12.26        21.93
-5 (101)          0.798     2.061     5.47      20.99         1.97         -11.61        22.38
-6 (110)          0.846     2.178     5.80      21.41         1.94         -11.00        22.79
-7 (111)          0.893     2.294     6.12      21.79         1.91         -10.43        23.15
-===============  ========  ========  ========  ============  ===========  ============  ===================
+===============  ========  ========  ========  ============  =====================  ============  ===================
+code (TRIM2..0)  Ic1 (mA)  Ic2 (mA)  Ic3 (mA)  S21 min (dB)  S21 peak-to-peak (dB)  S11 max (dB)  S21 at 4.6 GHz (dB)
+===============  ========  ========  ========  ============  =====================  ============  ===================
+0 (000)          0.562     1.471     3.85      18.01         2.18                   -14.46        19.51
+1 (001)          0.609     1.590     4.18      18.76         2.12                   -14.13        20.23
+2 (010)          0.656     1.708     4.50      19.42         2.08                   -13.59        20.87
+3 (011)          0.704     1.826     4.82      20.00         2.04                   -12.94        21.43
+4 (100)          0.751     1.944     5.15      20.53         2.00                   -12.26        21.93
+5 (101)          0.798     2.061     5.47      20.99         1.97                   -11.61        22.38
+6 (110)          0.846     2.178     5.80      21.41         1.94                   -11.00        22.79
+7 (111)          0.893     2.294     6.12      21.79         1.91                   -10.43        23.15
+===============  ========  ========  ========  ============  =====================  ============  ===================
 
 Linearity
 ---------

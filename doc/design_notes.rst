@@ -126,7 +126,7 @@ Bond resonance above 17 GHz
    With the emitter clamps and a base clamp in place, K fell to -12.4 at tt, -14.1 at slow_hot and -8.2 at fast_cold near 20 GHz, with S11 up to +11.5 dB at slow_cold, and in a transient from the operating point a small kick behind a 50 ohm source with 0.5 pF on the pad left a 19.2 GHz oscillation at tt. In a copy of the sparam bench swept to 40 GHz, K without the clamps was still -16 to -18 between 20 and 40 GHz. The two ground bonds and the capacitance between the two grounds on chip (Cb1's bottom plate, the clamps, the windings of LE) form a resonant loop above 17 GHz, and the 0.3 nH of it under the base of Q1 gives the common-base stage a negative input resistance there. A base damper of 5 ohm and 1 pF to VSS restored K but took S11 to -6.3 dB at fast_cold, and a series RC between the grounds did the same. A plain resistor between VSSRF and VSS damps the loop: in the same sweep 5 ohm gave K of 2.9 up to 40 GHz but cost 1 dB of S11, 20 ohm gave 10, and 100 ohm gave 25 or more up to 40 GHz in the packaged fixture and 2.7 or more with the bonds coupled, with S11 within 0.2 dB and the noise figure within 0.01 dB of the circuit without it. The tie is 100 ohm.
 
 Leakage of the base clamp
-   A clamp of npn13G2 junctions from VDDF to the base of Q1 kept the base from being pulled down by a falling edge, but at fast_hot its junction sits 0.53 V forward and fed 2.0 uA into a base that draws 0.78 uA, so Ic1 rose to 0.826 mA against 0.803 mA (bias_q1 and dc_short_antenna_bias). The clamp was removed, and the rising-edge clamp of the emitter grew from 8 to 16 emitters, which holds the reverse emitter-base voltage of Q1 at 0.90 V or less in the edge bench at the five corners.
+   A clamp of npn13G2 junctions from VDDF to the base of Q1 kept the base from being pulled down by a falling edge, but at fast_hot its junction sits 0.53 V forward and fed 2.0 uA into a base that draws 0.78 uA, so Ic1 rose to 0.826 mA against 0.803 mA (bias_q1 and dc_short_antenna_bias). The clamp was removed, and the rising-edge clamp of the emitter grew from 8 to 16 emitters, which held the reverse emitter-base voltage of Q1 at 0.90 V or less at the five corners in the edge bench's 5 ps steps, which do not settle it (see Edges on the drawn core).
 
 Collector of Q1 on a falling edge
    The edge bench's row edge_n1 asks n1 to stay at -0.5 V or above during 4 V edges with 200 ps edges from 5 ohm at the pad. On a falling edge the base of Q1 sits at about 0.77 V, so Q1's emitter-base junction conducts before any junction from VSSRF can, Q1 saturates, and n1 follows the emitter down until the collector-substrate junction clamps it. Each attempt is listed with the lowest n1 at tt, slow_hot and fast_cold.
@@ -138,7 +138,7 @@ Collector of Q1 on a falling edge
    None meets the row, and each emitter on n1 costs noise figure, so the circuit has none. With the clamps as built, edges of 1 V keep n1 at -0.47 V or above at the three corners, 1.5 V gives -0.65 V and 2 V gives -0.79 V. The datasheet states the pad clamp that the core needs, and the row stays on the pending list.
 
 Edges on the drawn core
-   On the extracted core, the edge bench gives a peak reverse emitter-base voltage of Q1 of 0.68 V at tt, 0.90 V at slow_hot, 0.46 V at fast_cold, 0.82 V at slow_cold and 0.55 V at fast_hot, each after the negative step, and n1 falls to -1.14, -1.16, -1.12, -1.21 and -1.04 V (``signoff sim signoff/hohband.toml edge --corner tt,slow_hot,fast_cold,slow_cold,fast_hot --samples 0`` on the layout of commit 524f9b5). The rows take tt, slow_hot and fast_cold.
+   The edge bench integrates with gear at 5 ps steps, which do not settle the peak reverse emitter-base voltage of Q1: edge_reverse_eb passes in the sign-off run, but the row fails at slow_hot once the time step is 0.5 ps or less. On the extracted core of commit 108997d the peak at slow_hot is 1.03 V with 0.5 ps trapezoidal steps, above 1.0 V for 64 ps, and 0.89 V at tt (``signoff sim`` with a copy of the edge bench that sets ``.option method=trap`` and ``.tran 0.5p 24n 0 0.5p``, ``--corner slow_hot,tt --samples 0``). The peak comes on the rising edge that ends the negative pulse. In ngspice runs of the same slow_hot deck at each step, the emitter sits at its clamp level (1.19 V and 1.21 V) at the peak, and what the step moves is the base: the negative pulse forward-biases Q1's emitter-base junction and pulls the base down through Cb1, and just before the rising edge the base has recovered to 0.08 V with 0.5 ps steps against 0.21 V with 5 ps. The row is on the pending list. The specification sets no edge row and no junction rating, so the circuit stays as it is. On the same edges n1 falls to -1.14, -1.16, -1.12, -1.21 and -1.04 V at tt, slow_hot, fast_cold, slow_cold and fast_hot (``signoff sim signoff/hohband.toml edge --corner tt,slow_hot,fast_cold,slow_cold,fast_hot --samples 0`` on the layout of commit 524f9b5), and -1.16 V at slow_hot with 0.5 ps steps. The rows take tt, slow_hot and fast_cold.
 
 Noise figure in the chip
    The row noise_figure_in_chip holds the noise figure at slow_hot in the packaged fixture at 5.2 dB, a margin below the specification's 5.5 dB. The drawn core with the package, the new coil model, Rdeg, the bleed and the clamps gave 5.20 dB before the straps of the wiring budget and 5.27 dB after the first strapping. Each attempt below is on the extracted core at slow_hot, with ``signoff sim signoff/hohband.toml noise --corner slow_hot --samples 0`` on the variant; the layout of commit 524f9b5 is the third.

@@ -161,6 +161,11 @@ The gain step is a new block, so its plan was reviewed again before it was built
      - minor
      - The hold resistor and the switch node's stress are sized with the step, and the edge bench prints the switch node.
      - review runs of the edge bench with the trial step.
+   * - 31
+     - Entry 17's edge figures came from 5 ps gear steps, which do not settle the peak: 1.03 V at slow_hot with 0.5 ps steps.
+     - moderate
+     - None; the specification sets no junction rating, so the row is pending.
+     - design notes.
 
 The same review found these cases held with the trial step: K above 12 and B1 above 0.0023 in low gain at every corner in the three ground settings, down to 0.1 GHz; a low-gain noise figure of 9.45 to 11.95 dB; a low-gain S11 of -8.47 dB or less and flatness of 1.04 dB or less (with 1.93 pF); a low-gain intercept of -9.24 dBm at tt with -40 dBm tones and 0.11 dB of compression at -25 dBm; the pulse gain within 0.006 dB of its settled value 50 ns after GAIN changes in either direction at tt, slow_hot and fast_cold, with glitches of 17 to 32 mV at RFOUT on each GAIN edge, which no row covers.
 

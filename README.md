@@ -51,12 +51,12 @@ The configuration adds rows of its own, met at every corner in the same run unle
 | bias_q2_mismatch | sigma over mean of Ic2 4% or less, 30 samples | 5.04% | | extracted | missed, pending (tool) |
 | bias_q2_mismatch, `make bias-spread` | same | 3.69% | | schematic | met |
 | noise_figure_mismatch | mean plus three sigma of the noise figure 5.5 dB or less, 30 samples at each corner | 4.01 dB | 5.37 dB (slow_hot) | extracted | met |
-| power_up | supply current settled to 1% within 200 ns of the ramp | 107 ns | 123 ns (slow_cold) | extracted | met |
+| power_up | supply current settled to 1% within 200 ns after a 100 ns ramp of the supply, the reference and the trim pins together; a faster ramp settles later | 107 ns | 123 ns (slow_cold) | extracted | met |
 | stability_k_coupled_ground, stability_b1_coupled_ground | K above 1 and B1 above 0 from 0.1 to 20 GHz, ground bonds coupled by 0.3 | 3.82, 0.0032 | 2.21, 0.0025 (fast_cold) | extracted | met |
 | stability_k_ideal_ground, stability_b1_ideal_ground | the same with ideal grounds | 72.2, 0.0030 | 39.3, 0.0023 (fast_cold) | extracted | met |
 | stability_quiet_coupled_ground, stability_quiet_ideal_ground | quiet window -30 dB or less in the same two settings | -83.31, -83.77 dB | -79.22, -79.63 dB (slow_hot) | extracted | met |
 | le_resistance_half_bias, le_resistance_double_bias | Ic of Q1 0.657 to 0.803 mA with LE's DC resistance at 0.5 and 2 times | 0.762, 0.730 mA | 0.789 mA (fast_hot), 0.695 mA (slow_cold) | extracted | met |
-| edge_reverse_eb | peak reverse emitter-base voltage of Q1 1.0 V or less, 4 V edges at the pad, tt, slow_hot and fast_cold | 0.68 V | 0.90 V (slow_hot) | extracted | met |
+| edge_reverse_eb | peak reverse emitter-base voltage of Q1 1.0 V or less, 4 V edges at the pad, tt, slow_hot and fast_cold | | fails at slow_hot once the edge bench's time step is 0.5 ps or less | extracted | missed, pending (the sign-off's edge bench takes 5 ps steps, which do not settle the peak, and passes it) |
 | edge_n1 | n1 -0.5 V or more on the same edges | -1.14 V | -1.16 V (slow_hot) | extracted | missed, pending |
 | noise_figure_in_chip | noise figure 5.2 dB or less at slow_hot | | 5.18 dB (slow_hot) | extracted | met |
 | iip3_full_gain, power_full_gain | intercept -18 dBm or more and power 13 mW or less at tt | -16.78 dBm, 11.37 mW | | extracted | met |
