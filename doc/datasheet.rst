@@ -387,7 +387,7 @@ The source of each figure is one of three. *Extracted* figures come from ``signo
      - 0.05 dB (slow_hot)
      - extracted
 
-The rows marked stretch gate nothing. iip3 misses its -10 dBm (see Linearity). bias_q2_mismatch misses on the extracted netlist that signoff simulates only because that netlist holds the four drawn instances of Q2 as one device with nx = 4, which draws one mismatch factor instead of four. LVS matches four instances, and the schematic, which has them, gives 3.69% (``make bias-spread``). edge_reverse_eb is the project's own row and passes in the sign-off run only because its edge bench takes 5 ps steps, which do not settle the peak after the falling edge; it is on the pending list, and the specification sets no junction rating. edge_n1 is the project's own row and misses after three attempts (design notes). On a falling edge at the pad Q1 saturates and n1 follows its emitter until the collector-substrate junction of Q1 clamps it, so the pad's protection must hold RFIN within 1 V of VSSRF (edges of 1 V keep n1 at -0.47 V or above on the schematic). noise_figure_in_chip holds a margin of 0.3 dB below the specification's 5.5 dB.
+The rows marked stretch gate nothing. iip3 misses its -10 dBm (see Linearity). bias_q2_mismatch misses on the extracted netlist that signoff simulates only because that netlist holds the four drawn instances of Q2 as one device with nx = 4, which draws one mismatch factor instead of four. LVS matches four instances, and the schematic, which has them, gives 3.69% (``make bias-spread``). edge_reverse_eb is the project's own row and passes in the sign-off run only because its edge bench takes 5 ps steps, which do not settle the peak on the rising edge that ends the negative pulse; it is on the pending list, and the specification sets no junction rating. edge_n1 is the project's own row and misses after three attempts (design notes). On a falling edge at the pad Q1 saturates and n1 follows its emitter until the collector-substrate junction of Q1 clamps it, so the pad's protection must hold RFIN within 1 V of VSSRF (edges of 1 V keep n1 at -0.47 V or above on the schematic). noise_figure_in_chip holds a margin of 0.3 dB below the specification's 5.5 dB.
 
 Trim
 ----
